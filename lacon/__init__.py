@@ -1,0 +1,1 @@
+"""LACON: analog layout primitives for SKY130."""

@@ -1,0 +1,42 @@
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str           # instance name without the X prefix, e.g. "MA1"
+    model: str          # kit model without prefix, e.g. "nfet_01v8_lvt"
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float            # finger width, um
+    l: float            # length, um
+
+    @property
+    def kit_model(self):
+        return f"sky130_fd_pr__{self.model}"
+
+
+@dataclass
+class Instance:
+    name: str           # e.g. "XPAIR"
+    cell: "Circuit"
+    nets: dict          # port of cell -> net
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        for mos in self.devices:
+            lines.append(f"X{mos.name} {mos.d} {mos.g} {mos.s} {mos.b} {mos.kit_model} "
+                         f"W={mos.w:g} L={mos.l:g} nf=1")
+        for inst in self.instances:
+            lines.append(f"{inst.name} {' '.join(inst.nets[p] for p in inst.cell.ports)} {inst.cell.name}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
