@@ -1,0 +1,86 @@
+"""Build every view of the test cells: Magic layout and GDS, xschem views, netlists."""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from lacon.cells import TEST_CELLS
+from lacon.magic import script
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    rc = Path(root) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not rc.is_file():
+        raise RuntimeError(f"no Magic setup at {rc}")
+    return rc
+
+
+def run_magic(tcl_path, log_path):
+    if shutil.which("magic") is None:
+        raise RuntimeError("magic is not on PATH")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl_path)],
+                                stdout=log, stderr=subprocess.STDOUT, timeout=600)
+    text = Path(log_path).read_text()
+    # Magic exits 0 after most Tcl errors, so its log is read too.
+    bad = [line for line in text.splitlines()
+           if line.startswith(("Error", "can't", "invalid command")) or "Can't place" in line]
+    if result.returncode != 0 or bad:
+        raise RuntimeError(f"magic failed on {tcl_path}: {'; '.join(bad[:5])} (see {log_path})")
+
+
+def build_layout(name, top, out):
+    mag = out / "mag" / name
+    if mag.exists():
+        shutil.rmtree(mag)
+    mag.mkdir(parents=True)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    gds = (out / "gds" / f"{name}.gds").resolve()
+    tcl = mag / f"{name}.tcl"
+    tcl.write_text(script(top, gds, mag.resolve()))
+    run_magic(tcl, mag / f"{name}.log")
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise RuntimeError(f"magic wrote no GDS for {name}")
+    return gds
+
+
+def build_netlist(name, schematic, out):
+    folder = out / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    text = "".join(c.spice() for c in _circuits(schematic))
+    path.write_text(f"* {name}, written by lacon.build\n" + text)
+    return path
+
+
+def _circuits(circuit):
+    out = []
+    for inst in circuit.instances:
+        for sub in _circuits(inst.cell):
+            if sub.name not in [c.name for c in out]:
+                out.append(sub)
+    out.append(circuit)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lacon build")
+    parser.add_argument("cells", nargs="*", help="test cells (default: all)")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    names = args.cells or list(TEST_CELLS)
+    for name in names:
+        if name not in TEST_CELLS:
+            print(f"unknown cell {name}", file=sys.stderr)
+            return 2
+        top, schematic = TEST_CELLS[name]()
+        build_layout(name, top, out)
+        build_netlist(name, schematic, out)
+        print(f"built {name}")
+    return 0
