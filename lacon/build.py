@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lacon.cells import TEST_CELLS
+from lacon import xschem
+from lacon.cells import PRIMITIVE_SYMBOLS, TEST_CELLS
 from lacon.magic import script
 
 
@@ -50,22 +51,14 @@ def build_layout(name, top, out):
 
 
 def build_netlist(name, schematic, out):
-    folder = out / "spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.spice"
-    text = "".join(c.spice() for c in _circuits(schematic))
-    path.write_text(f"* {name}, written by lacon.build\n" + text)
-    return path
+    """xschem views of the cell and everything below it, netlisted by xschem for LVS."""
+    sch = xschem.write(schematic, out / "xschem")
+    return xschem.netlist(sch, out / "spice" / f"{name}.spice")
 
 
-def _circuits(circuit):
-    out = []
-    for inst in circuit.instances:
-        for sub in _circuits(inst.cell):
-            if sub.name not in [c.name for c in out]:
-                out.append(sub)
-    out.append(circuit)
-    return out
+def build_symbols(out):
+    for circuit, netlisted in PRIMITIVE_SYMBOLS:
+        xschem.write_symbol(circuit, out / "xschem", netlisted)
 
 
 def main(argv=None):
@@ -83,4 +76,5 @@ def main(argv=None):
         build_layout(name, top, out)
         build_netlist(name, schematic, out)
         print(f"built {name}")
+    build_symbols(out)
     return 0

@@ -39,4 +39,9 @@ def _label_box(box):
     return Box(box.x0, box.y0, snap(box.x0 + side), snap(box.y0 + side))
 
 
+# Symbols of the primitives themselves. A ring holds no device, so its symbol is left out
+# of netlists.
+PRIMITIVE_SYMBOLS = [(DiffPair(placement="cc").circuit(), True), (DiffPair(placement="ic").circuit(), True),
+                     (Circuit("lacon_guard_ring", ["tap"]), False)]
+
 TEST_CELLS = {"lacon_pair_cc": lambda: pair_cell("cc"), "lacon_pair_ic": lambda: pair_cell("ic")}

@@ -91,7 +91,7 @@ def _symbol_box(ports):
     return -BOX_X, -PIN_PITCH, BOX_X, rows * PIN_PITCH
 
 
-def symbol(circuit: Circuit) -> str:
+def symbol(circuit: Circuit, netlisted=True) -> str:
     _check_name(circuit.name, "cell")
     for port in circuit.ports:
         _check_name(port, "port")
@@ -99,7 +99,10 @@ def symbol(circuit: Circuit) -> str:
         raise ValueError(f"{circuit.name} repeats a port")
 
     lines = [HEADER.rstrip("\n"), "G {}",
-             "K {type=subcircuit",
+             "K {type=subcircuit"]
+    if not netlisted:
+        lines.append("spice_ignore=true")
+    lines += [
              f'format="@name @pinlist {circuit.name}"',
              'template="name=X1"',
              "}", "V {}", "S {}", "E {}"]
@@ -209,6 +212,14 @@ def write(circuit: Circuit, folder) -> Path:
         (folder / f"{cell.name}.sym").write_text(symbol(cell))
         (folder / f"{cell.name}.sch").write_text(schematic(cell))
     return folder / f"{circuit.name}.sch"
+
+
+def write_symbol(circuit: Circuit, folder, netlisted=True) -> Path:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{circuit.name}.sym"
+    path.write_text(symbol(circuit, netlisted))
+    return path
 
 
 # NETLIST

@@ -1,0 +1,5 @@
+import sys
+
+from lacon.cli import main
+
+sys.exit(main())
