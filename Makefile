@@ -1,12 +1,16 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff test clean
+.PHONY: all build views signoff pelgrom test clean
 .NOTPARALLEL:
 
-all: build signoff
+all: build signoff pelgrom
 
 build:
 	python3 -m lacon build
+
+# the committed xschem views, which signoff compares with the built ones
+views: build
+	cp build/xschem/*.sym build/xschem/*.sch xschem/
 
 # every configuration is run, and any failure fails the target
 signoff:
@@ -17,6 +21,9 @@ signoff:
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+pelgrom:
+	python3 -m lacon check pelgrom build/signoff/primitives/report.json
 
 test:
 	python3 -m pytest -q

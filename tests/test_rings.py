@@ -455,9 +455,10 @@ quit -noprompt
 """
 
 
-@pytest.mark.skipif(not shutil.which("magic") or not os.path.isfile(MAGICRC),
-                    reason="magic or the sky130A kit is not installed")
 def test_gds_written_by_magic(tmp_path, capsys):
+    # a missing Magic or kit fails here rather than skipping, because CI must have both
+    assert shutil.which("magic"), "magic is not on PATH"
+    assert os.path.isfile(MAGICRC), f"no Magic setup at {MAGICRC}"
     (tmp_path / "make.tcl").write_text(MAGIC_SCRIPT)
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "make.tcl"],
                    cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=120)
