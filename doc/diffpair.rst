@@ -13,7 +13,14 @@ diffusion, which is ``tail``. They are listed in the schematic with those
 connections, so LVS sees them as devices. The row sits inside a contacted p+
 ring on ``vss``.
 
-The test cells use W 5 um and L 2 um, with 4 fingers a side.
+A pair cell is named after its placement and size, for example
+``lacon_diffpair_cc_w5_l2_f4`` for W 5 um, L 2 um and 4 fingers a side.
+
+The offset test cells (``lacon_pair_cc``, ``lacon_pair_ic``) use W 5 um and
+L 2 um, with 4 fingers a side. A third cell, ``lacon_pair_cc_small``
+(W 1 um, L 0.5 um, 8 fingers a side, common-centroid), checks the drawing at
+a short gate and a narrow finger. It goes through DRC, LVS and extraction but
+has no bench.
 
 Ports
 -----
@@ -122,8 +129,9 @@ extraction.
      - 332.97 um2
      -
 
-DRC, LVS (10 devices, 6 ports) and extraction pass on both cells in the same
-run. The nominal offset comes from wire resistance of the straps only.
+DRC, LVS (10 devices and 6 ports on the offset cells, 18 devices on
+``lacon_pair_cc_small``) and extraction pass on all three cells in the same
+run, and ``lacon_pair_cc_small`` measures 18.60 x 8.17 um (151.96 um2). The nominal offset comes from wire resistance of the straps only.
 
 Crossings
 ---------

@@ -68,6 +68,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     names = args.cells or list(TEST_CELLS)
+
+    # a view left from an earlier build would pass the comparison with a stale committed one
+    if not args.cells:
+        shutil.rmtree(out / "xschem", ignore_errors=True)
     for name in names:
         if name not in TEST_CELLS:
             print(f"unknown cell {name}", file=sys.stderr)

@@ -6,12 +6,11 @@ from lacon.ring import GuardRing
 from lacon.rules import snap
 
 
-def pair_cell(placement, gap=None):
+def pair_cell(name, placement, gap=None, **size):
     """A pair in its ring, every port labelled on metal in the top cell."""
-    pair = DiffPair(placement=placement)
-    name = f"lacon_pair_{placement}"
+    pair = DiffPair(placement=placement, **size)
     inner = pair.layout(gap)
-    ring = GuardRing(f"lacon_ring_{placement}", inner.bbox(), kind="p").layout()
+    ring = GuardRing(f"lacon_ring_{placement}_{pair.size}", inner.bbox(), kind="p").layout()
 
     top = Layout(name)
     top.place(inner, "xpair")
@@ -39,9 +38,13 @@ def _label_box(box):
     return Box(box.x0, box.y0, snap(box.x0 + side), snap(box.y0 + side))
 
 
-# Symbols of the primitives themselves. A ring holds no device, so its symbol is left out
-# of netlists.
-PRIMITIVE_SYMBOLS = [(DiffPair(placement="cc").circuit(), True), (DiffPair(placement="ic").circuit(), True),
-                     (Circuit("lacon_guard_ring", ["tap"]), False)]
+# Each pair size gets its symbol with its test cell. A ring holds no device, so its symbol
+# is left out of netlists.
+PRIMITIVE_SYMBOLS = [(Circuit("lacon_guard_ring", ["tap"]), False)]
 
-TEST_CELLS = {"lacon_pair_cc": lambda: pair_cell("cc"), "lacon_pair_ic": lambda: pair_cell("ic")}
+# the offset test cells, and one small size for the drawing rules only
+TEST_CELLS = {
+    "lacon_pair_cc": lambda: pair_cell("lacon_pair_cc", "cc"),
+    "lacon_pair_ic": lambda: pair_cell("lacon_pair_ic", "ic"),
+    "lacon_pair_cc_small": lambda: pair_cell("lacon_pair_cc_small", "cc", w=1, l=0.5, fingers=8),
+}

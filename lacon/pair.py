@@ -38,8 +38,14 @@ class DiffPair:
             raise ValueError(f"unknown placement {self.placement}")
 
     @property
+    def size(self):
+        """Finger W, L and count a side as a name part, e.g. w5_l2_f4 or w0p42_l1_f8."""
+        return "_".join(f"{key}{value:g}".replace(".", "p")
+                        for key, value in (("w", self.w), ("l", self.l), ("f", self.fingers)))
+
+    @property
     def name(self):
-        return f"lacon_diffpair_{self.placement}"
+        return f"lacon_diffpair_{self.placement}_{self.size}"
 
     @property
     def bulk(self):

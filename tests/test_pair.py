@@ -175,3 +175,8 @@ def test_common_centroid_with_6_fingers_is_refused():
 
 def test_interdigitated_with_6_fingers_is_taken():
     assert DiffPair(placement="ic", fingers=6).sequence()[::2] == list("ABABAB")
+
+
+def test_cell_name_carries_the_size():
+    assert DiffPair(placement="cc").name == "lacon_diffpair_cc_w5_l2_f4"
+    assert DiffPair(placement="ic", w=0.42, l=1, fingers=8).name == "lacon_diffpair_ic_w0p42_l1_f8"

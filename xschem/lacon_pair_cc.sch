@@ -12,7 +12,7 @@ C {iopin.sym} 0 80 0 0 {name=pin_outp lab=outp}
 C {iopin.sym} 0 120 0 0 {name=pin_outn lab=outn}
 C {iopin.sym} 0 160 0 0 {name=pin_tail lab=tail}
 C {iopin.sym} 0 200 0 0 {name=pin_vss lab=vss}
-C {lacon_diffpair_cc.sym} 320 60 0 0 {name=xpair}
+C {lacon_diffpair_cc_w5_l2_f4.sym} 320 60 0 0 {name=xpair}
 C {lab_pin.sym} 220 60 0 0 {name=lab1 lab=inp}
 C {lab_pin.sym} 220 80 0 0 {name=lab2 lab=inn}
 C {lab_pin.sym} 220 100 0 0 {name=lab3 lab=outp}

@@ -3,7 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist lacon_diffpair_ic"
+format="@name @pinlist lacon_diffpair_ic_w5_l2_f4"
 template="name=X1"
 }
 V {}

@@ -3,7 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist lacon_diffpair_cc"
+format="@name @pinlist lacon_pair_cc_small"
 template="name=X1"
 }
 V {}
