@@ -278,5 +278,7 @@ def main(argv):
             return 1
         for line in problems:
             print(line)
+        if not problems:
+            print(f"{path}: ok, every device on a characterised point")
         failed = failed or bool(problems)
     return 1 if failed else 0

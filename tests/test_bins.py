@@ -326,7 +326,8 @@ def test_unreadable_netlist_fails(tmp_path):
 def test_cli_passes(capsys):
     argv = ["check", "bins", str(CASES / "schematic.spice"), str(CASES / "extracted.spice")]
     assert cli.main(argv) == 0
-    assert capsys.readouterr().out == ""
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 2 and all(line.endswith("ok, every device on a characterised point") for line in out)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -338,7 +339,9 @@ def test_cli_fails_on_any_bad_netlist(tmp_path, capsys, order):
         paths.reverse()
     assert cli.main(["check", "bins", *paths]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert len(out) == 2 and all(line.startswith(str(bad)) for line in out)
+    problems = [line for line in out if line.startswith(str(bad))]
+    assert len(problems) == 2 and len(out) == 3
+    assert not any("ok" in line for line in problems)
 
 
 def test_cli_fails_on_missing_netlist(tmp_path):
