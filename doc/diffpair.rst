@@ -58,11 +58,11 @@ Corner          Temp (C)  UT (mV)     IC    gm/ID    gm, hand      gm, extracted
 ==============  ========  ==========  ====  =======  ============  =============
 tt, 1.2 V       27        25.9        1.15  17.7     88 uS         101.0 uS
 ss, 1.1 V       125       34.3        1.00  13.9     69 uS         83.9 uS
-ff, 1.2 V       -40       20.1        1.31  21.9     110 uS        116.5 uS
+ff, 1.2 V       -40       20.1        1.31  21.9     110 uS        116.4 uS
 ==============  ========  ==========  ====  =======  ============  =============
 
 Here IC = ID / (2 n uCox UT^2 W/L) and gm/ID = 2 / (n UT (1 + sqrt(1 + 4 IC))).
-The hand figures sit 6 to 18% below the extracted ones, close enough to catch a
+The extracted figures are those of ``lacon_pair_cc``. The hand figures sit 6 to 18% below them, close enough to catch a
 factor of 2 in either direction. The rows hold gm between 60 and 150 uS at every
 corner, which is the hand range widened by about a third for the error of the
 hand model.
@@ -115,7 +115,7 @@ extraction.
      -
    * - gm, ff -40 C 1.2 V
      - 60 to 150 uS
-     - 116.5 uS
+     - 116.4 uS
      - 116.5 uS
      -
    * - Bounding box
