@@ -62,7 +62,7 @@ ff, 1.2 V       -40       20.1        1.31  21.9     110 uS        116.4 uS
 ==============  ========  ==========  ====  =======  ============  =============
 
 Here IC = ID / (2 n uCox UT^2 W/L) and gm/ID = 2 / (n UT (1 + sqrt(1 + 4 IC))).
-The extracted figures are those of ``lacon_pair_cc``. The hand figures sit 6 to 18% below them, close enough to catch a
+The extracted figures are those of ``lacon_pair_cc``. The hand figures sit 5 to 18% below them, close enough to catch a
 factor of 2 in either direction. The rows hold gm between 60 and 150 uS at every
 corner, which is the hand range widened by about a third for the error of the
 hand model.
