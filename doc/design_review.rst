@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan (LACON architecture) was reviewed twice before any design work, and every fault found was fixed in the plan. No limit of the specification was eased.
+The plan (LACON architecture) was reviewed once before any design work, and the plan was fixed for every row of that review. No limit of the specification was eased. Each reviewer hunted one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. The cases were worked by hand and in short ngspice runs on a schematic op-amp sized inside the plan's own ranges.
 
-In the first review each reviewer hunted one kind of failure across the whole design: ordinary operation, limits and mode changes, and budgets. The cases were worked by hand and in short ngspice runs on a schematic op-amp sized inside the plan's own ranges. The second review worked its cases by reading the plan and simulated nothing.
+A second review of the plan worked its cases by reading the plan and simulated nothing. Its fixes are not yet written into the plan. They stand as rules in the reasons of the open rows named below, to be built with the parts that they govern. That review gave no severity, so the severities of its rows are ours.
 
 A row is serious when it would lose a binding row of the specification or a fault catch, and minor when it misreads a stretch figure or fails a check by chance. Where the cover of a row is not built yet, the row is listed in ``signoff/pending`` under the key given, so CI keeps printing it.
 

@@ -1,17 +1,19 @@
 Differential pair
 =================
 
-The pair is an NMOS input pair with a shared source (``tail``) and one dummy
-at each end of the row. Every finger is an ``nfet_01v8_lvt`` at a
-characterised point of the kit. Two placements are drawn:
+The pair has a shared source (``tail``) and one dummy at each end of the row.
+Every finger is an ``nfet_01v8_lvt`` or a ``pfet_01v8_lvt`` at a characterised
+point of the kit. Two placements are drawn:
 
 - interdigitated, ``lacon_pair_ic``: ABAB in units of two fingers that share a drain,
 - common-centroid, ``lacon_pair_cc``: ABBA, which needs a multiple of four fingers a side.
 
-The dummies have gate and source on ``vss`` and their drain on the end
+The dummies have gate and source on the bulk net and their drain on the end
 diffusion, which is ``tail``. They are listed in the schematic with those
-connections, so LVS sees them as devices. The row sits inside a contacted p+
-ring on ``vss``.
+connections, so LVS sees them as devices. An NMOS row sits inside a contacted
+p+ ring on ``vss``, and a PMOS row inside an n+ ring in an n-well on ``vdd``.
+The port table below is for NMOS, and a PMOS pair has ``vdd`` in place of
+``vss``.
 
 A pair cell is named after its placement and size, for example
 ``lacon_diffpair_cc_w5_l2_f4`` for W 5 um, L 2 um and 4 fingers a side.
@@ -19,8 +21,10 @@ A pair cell is named after its placement and size, for example
 The offset test cells (``lacon_pair_cc``, ``lacon_pair_ic``) use W 5 um and
 L 2 um, with 4 fingers a side. A third cell, ``lacon_pair_cc_small``
 (W 1 um, L 0.5 um, 8 fingers a side, common-centroid), checks the drawing at
-a short gate and a narrow finger. It goes through DRC, LVS and extraction but
-has no bench.
+a short gate and a narrow finger. A fourth, ``lacon_pair_pmos``
+(``pfet_01v8_lvt``, W 3 um, L 1 um, 4 fingers a side, interdigitated), sits in
+an n+ ring in an n-well with its bulk and dummies on ``vdd``. These two go
+through DRC, LVS and extraction but have no bench.
 
 Ports
 -----
@@ -129,9 +133,10 @@ extraction.
      - 332.97 um2
      -
 
-DRC, LVS (10 devices and 6 ports on the offset cells, 18 devices on
-``lacon_pair_cc_small``) and extraction pass on all three cells in the same
-run, and ``lacon_pair_cc_small`` measures 18.60 x 8.17 um (151.96 um2). The nominal offset comes from wire resistance of the straps only.
+DRC, LVS (10 devices and 6 ports on the offset cells and on
+``lacon_pair_pmos``, 18 devices on ``lacon_pair_cc_small``) and extraction
+pass on all four cells in the same run. ``lacon_pair_cc_small`` measures
+151.96 um2 (18.60 x 8.17 um), and ``lacon_pair_pmos`` 180.70 um2 (17.51 x 10.32 um). The nominal offset comes from wire resistance of the straps only.
 
 Crossings
 ---------

@@ -6,10 +6,12 @@ into the project.  A point counts only when it has a parameter block in every
 corner file.  The tt files list extra `Bin` lines after their last bin that
 reuse bin numbers and carry no parameters; those are not points.
 """
-import os
 import re
 import sys
 from pathlib import Path
+
+from lacon import kit
+from lacon.kit import KitError
 
 MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -25,19 +27,10 @@ _SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
 _TOKEN_RE = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S*)|\S+""")
 
 
-class KitError(Exception):
-    """The kit files are missing or not what this module expects."""
-
-
 # ---------------------------------------------------------------- the kit
 
 def _kit_root(kit_root):
-    if kit_root is not None:
-        return Path(kit_root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KitError("PDK_ROOT is not set")
-    return Path(pdk_root) / "sky130A"
+    return Path(kit_root) if kit_root is not None else kit.root()
 
 
 def kit_file(model, corner, kit_root=None):

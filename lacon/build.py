@@ -1,31 +1,20 @@
 """Build every view of the test cells: Magic layout and GDS, xschem views, netlists."""
 import argparse
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from lacon import xschem
+from lacon import kit, xschem
 from lacon.cells import PRIMITIVE_SYMBOLS, TEST_CELLS
 from lacon.magic import script
-
-
-def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    rc = Path(root) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rc.is_file():
-        raise RuntimeError(f"no Magic setup at {rc}")
-    return rc
 
 
 def run_magic(tcl_path, log_path):
     if shutil.which("magic") is None:
         raise RuntimeError("magic is not on PATH")
     with open(log_path, "w") as log:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl_path)],
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("libs.tech", "magic", f"{kit.NAME}.magicrc")), str(tcl_path)],
                                 stdout=log, stderr=subprocess.STDOUT, timeout=600)
     text = Path(log_path).read_text()
     # Magic exits 0 after most Tcl errors, so its log is read too.

@@ -1,7 +1,7 @@
 """Test cells of the primitives configuration."""
 from lacon.circuit import Circuit, Instance
 from lacon.magic import Box, Layout
-from lacon.pair import PORTS, DiffPair
+from lacon.pair import DiffPair
 from lacon.ring import GuardRing
 from lacon.rules import snap
 
@@ -10,26 +10,27 @@ def pair_cell(name, placement, gap=None, **size):
     """A pair in its ring, every port labelled on metal in the top cell."""
     pair = DiffPair(placement=placement, **size)
     inner = pair.layout(gap)
-    ring = GuardRing(f"lacon_ring_{placement}_{pair.size}", inner.bbox(), kind="p").layout()
+    ring = GuardRing(f"lacon_ring_{placement}_{pair.size}", inner.bbox(), kind="p" if pair.bulk == "vss" else "n")
+    hole = ring.hole()
 
     top = Layout(name)
     top.place(inner, "xpair")
-    top.place(ring, "xring")
+    top.place(ring.layout(), "xring")
 
-    # bulk stubs out to the ring
-    hole = GuardRing("", inner.bbox()).hole()
-    bbox = inner.bbox()
-    layer, stub = inner.ports[pair.bulk]
-    for x0, x1 in ((hole.x0 - 0.1, stub.x1), (bbox.x1 - 0.4, hole.x1 + 0.1)):
-        top.paint("metal1", Box(snap(x0), stub.y0, snap(x1), stub.y1))
+    # bulk stubs out to the ring, the left one labelled
+    _, stub = inner.ports[pair.bulk]
+    left = Box(snap(hole.x0 - 0.1), stub.y0, stub.x1, stub.y1)
+    top.paint("metal1", left)
+    top.paint("metal1", Box(snap(inner.bbox().x1 - 0.4), stub.y0, snap(hole.x1 + 0.1), stub.y1))
+    reach = dict(inner.ports, **{pair.bulk: ("metal1", left)})
 
-    for net in PORTS:
-        layer, box = inner.ports[net] if net != pair.bulk else ("metal1", Box(snap(hole.x0 - 0.1), stub.y0, stub.x1, stub.y1))
+    for net in pair.ports:
+        layer, box = reach[net]
         label = _label_box(box)
         top.paint(layer, label)
         top.label(net, layer, label)
 
-    schematic = Circuit(name, list(PORTS), instances=[Instance("xpair", pair.circuit(), {p: p for p in PORTS})])
+    schematic = Circuit(name, pair.ports, instances=[Instance("xpair", pair.circuit(), {p: p for p in pair.ports})])
     return top, schematic
 
 
@@ -47,4 +48,5 @@ TEST_CELLS = {
     "lacon_pair_cc": lambda: pair_cell("lacon_pair_cc", "cc"),
     "lacon_pair_ic": lambda: pair_cell("lacon_pair_ic", "ic"),
     "lacon_pair_cc_small": lambda: pair_cell("lacon_pair_cc_small", "cc", w=1, l=0.5, fingers=8),
+    "lacon_pair_pmos": lambda: pair_cell("lacon_pair_pmos", "ic", model="pfet_01v8_lvt", w=3, l=1, fingers=4),
 }

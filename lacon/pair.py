@@ -7,7 +7,7 @@ from lacon.magic import Box, Layout
 from lacon.row import column_m1, draw_row
 from lacon.rules import snap
 
-PORTS = ["inp", "inn", "outp", "outn", "tail", "vss"]
+SIGNALS = ["inp", "inn", "outp", "outn", "tail"]
 
 # VERTICAL PLAN, from the diffusion edges outward
 STRAP_GAP = 0.7             # diffusion edge to gate strap
@@ -51,6 +51,10 @@ class DiffPair:
     def bulk(self):
         return "vss" if self.model.startswith("nfet") else "vdd"
 
+    @property
+    def ports(self):
+        return SIGNALS + [self.bulk]
+
     # PLACEMENT
     def sequence(self):
         """Gate owners, A or B, in two-finger units that share a drain."""
@@ -88,7 +92,7 @@ class DiffPair:
                 drain, source = (left, right) if right == "tail" else (right, left)
             devices.append(Mos(f"M{owner}{count[owner]}", self.model, drain, gate, source,
                                self.bulk, self.w, self.l))
-        return Circuit(self.name, list(PORTS), devices)
+        return Circuit(self.name, self.ports, devices)
 
     # LAYOUT
     def layout(self, gap=None):
@@ -104,8 +108,8 @@ class DiffPair:
 
         # gates to their straps, dummies down to a poly contact
         endcap = rules.POLY_8_ENDCAP
-        tie_y0 = -(rules.LICON_14_POLY_CONTACT_DIFF_SPACING + rules.LICON_1_SIZE)
-        tie_y1 = -rules.LICON_14_POLY_CONTACT_DIFF_SPACING
+        tie_y1 = -rules.poly_contact_diff_gap(self.model)
+        tie_y0 = tie_y1 - rules.LICON_1_SIZE
         for gate in gates:
             if gate.net == "inp":
                 cell.paint("poly", Box(gate.x0, w, gate.x1, top_strap.y0))

@@ -23,8 +23,12 @@ LICON_5C_DIFF_ENCLOSURE_ONE_DIR = 0.06
 LICON_7_TAP_ENCLOSURE_ONE_DIR = 0.12
 LICON_8_POLY_ENCLOSURE = 0.05
 LICON_8A_POLY_ENCLOSURE_ONE_DIR = 0.08
+LICON_9_POLY_CONTACT_PSDM_SPACING = 0.11
 LICON_11_GATE_SPACING = 0.055
 LICON_14_POLY_CONTACT_DIFF_SPACING = 0.19
+
+# IMPLANT
+PSDM_5A_DIFF_ENCLOSURE = 0.125
 
 # LI
 LI_1_WIDTH = 0.17
@@ -58,6 +62,14 @@ MAGIC_VIA1_SIZE = VIA_1A_SIZE + 2 * VIA_4A_M1_ENCLOSURE
 def contacted_gate_gap():
     """Least gap between two gates with a diffusion contact between them (licon.11 each side)."""
     return snap(2 * LICON_11_GATE_SPACING + LICON_1_SIZE)
+
+
+def poly_contact_diff_gap(model):
+    """Least gap from a poly contact to the diffusion of the row: licon.14 to n+ diffusion,
+    licon.9 to the p+ implant that Magic grows around p+ diffusion (psdm.5a)."""
+    if model.startswith("pfet"):
+        return snap(LICON_9_POLY_CONTACT_PSDM_SPACING + PSDM_5A_DIFF_ENCLOSURE)
+    return LICON_14_POLY_CONTACT_DIFF_SPACING
 
 
 def snap(value):

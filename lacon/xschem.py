@@ -1,14 +1,13 @@
 import math
-import os
 import re
 import shutil
 import subprocess
 from functools import lru_cache
 from pathlib import Path
 
+from lacon import kit
 from lacon.circuit import Circuit
 
-PDK = "sky130A"
 HEADER = "v {xschem version=3.4.7 file_version=1.2\n* written by lacon.xschem\n}\n"
 
 # Brackets, colons and commas are bus syntax in xschem, and a leading # marks its own
@@ -37,13 +36,10 @@ def _check_name(name, what):
 
 
 def _kit_dir():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise XschemError("PDK_ROOT is not set")
-    folder = Path(root) / PDK / "libs.tech" / "xschem"
-    if not folder.is_dir():
-        raise XschemError(f"no xschem library for {PDK} under {root}")
-    return folder
+    try:
+        return kit.path("libs.tech", "xschem")
+    except kit.KitError as error:
+        raise XschemError(f"no xschem library: {error}") from error
 
 
 @lru_cache(maxsize=None)

@@ -180,3 +180,16 @@ def test_interdigitated_with_6_fingers_is_taken():
 def test_cell_name_carries_the_size():
     assert DiffPair(placement="cc").name == "lacon_diffpair_cc_w5_l2_f4"
     assert DiffPair(placement="ic", w=0.42, l=1, fingers=8).name == "lacon_diffpair_ic_w0p42_l1_f8"
+
+
+def test_poly_contact_gap_follows_the_diffusion_type():
+    assert rules.poly_contact_diff_gap("nfet_01v8_lvt") == rules.LICON_14_POLY_CONTACT_DIFF_SPACING
+    assert rules.poly_contact_diff_gap("pfet_01v8_lvt") == pytest.approx(
+        rules.LICON_9_POLY_CONTACT_PSDM_SPACING + rules.PSDM_5A_DIFF_ENCLOSURE)
+
+
+def test_pmos_pair_has_its_bulk_on_vdd():
+    pair = DiffPair(model="pfet_01v8_lvt", w=3, l=1, placement="ic")
+    circuit = pair.circuit()
+    assert circuit.ports == ["inp", "inn", "outp", "outn", "tail", "vdd"]
+    assert {mos.b for mos in circuit.devices} == {"vdd"}

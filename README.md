@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of each pair beside its Pelgrom estimate. `make views` copies the built xschem views over the committed ones in `xschem/`, which the sign-off compares. `make test` runs the unit tests. Note that the tests read the kit, and some of them call Magic and xschem.
+`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the two benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views over the committed ones in `xschem/`, which the sign-off compares. `make test` runs the unit tests. Note that the tests read the kit, and some of them call Magic and xschem.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
