@@ -74,11 +74,21 @@ hand model.
 Offset
 ------
 
-The kit gives a VT mismatch of 5.46 mV um for one NMOS device, so the Pelgrom
-estimate for two sides of 4 x 5 x 2 = 40 um2 each is
-5.46 x sqrt(2 / 40) = 1.22 mV. The sigma of 40 samples scatters by about 11%,
+The simulated models give a VT mismatch of 5.456 mV um for one nfet_01v8_lvt
+device, so the Pelgrom estimate for two sides of 4 x 5 x 2 = 40 um2 each is
+5.456 x sqrt(2 / 40) = 1.22 mV. The sigma of 40 samples scatters by about 11%,
 so ``python3 -m lacon check pelgrom`` accepts the sampled sigma within a factor
 of 1.4 of the estimate, which still catches a factor of 2.
+
+The kit's binned model files give each bin its own coefficient, and for
+pfet_01v8_lvt they differ from the one that the simulated models draw (13.89
+against 10.89 mV um for the W 3, L 1 bin of ``lacon_pair_pmos``). The check
+compares with the simulated coefficient, because that is what draws the
+samples, and prints the binned estimate beside it. The PMOS pair settles it.
+Its 40 samples gave 3.61 mV against 4.45 mV from the simulated coefficient and
+5.67 mV from the binned one (``signoff run signoff/primitives.toml`` during the
+own-checks repair). The binned estimate would lie outside the factor of 1.4.
+The sizing uses the larger of the two, so a design holds under either.
 
 Figures
 -------

@@ -1,13 +1,50 @@
-"""Characterised (W, L) bins of the kit's transistors, and `lacon check bins`.
+"""Characterised devices of the kit, their VT mismatch, and `lacon check bins`.
 
-The kit characterised each device at a set of (W, L) points per finger.  They
-are read at run time from the kit's discrete corner files; nothing is copied
+The kit characterised each transistor at a set of (W, L) points per finger.  They
+are read at run time from the kit's discrete corner files, and nothing is copied
 into the project.  A point counts only when it has a parameter block in every
 corner file.  The tt files list extra `Bin` lines after their last bin that
-reuse bin numbers and carry no parameters; those are not points.
+reuse bin numbers and carry no parameters, and those are not points.
+
+Every point carries two VT mismatch coefficients, both read from the kit.
+
+- The per-bin coefficient is the `vth0_slope`, `vth0_slope1` or `vth0_slope2`
+  that the vth0 line of the point's model block names in the discrete tt model
+  file, with its value from the mismatch corner file.
+- The simulation coefficient is `sw_mm_vth0_sky130_fd_pr__<model>` of the
+  combined models, times `mismatch_factor` of the `tt_mm` section.  The combined
+  models are the ones that `signoff` simulates, and their device subcircuits
+  draw one VT mismatch per model, divided by sqrt(l w mult).
+
+We ran 300 independent devices of one point in ngspice for each row below
+(tt_mm, 27 C, gate and drain 0.6 V from the source, `.option seed` fixed), and
+read the spread of the devices' VT and the spread of log(I) over gm/ID from a
+5 mV gate step, in mV um.  A sigma of 300 samples scatters by about 4 %.
+
+  ==================  =======  ==========  =======  ======
+  point               per-bin  simulation  VT      log(I)
+  ==================  =======  ==========  =======  ======
+  pfet W 5, L 2       13.89    10.89       11.15    9.49
+  pfet W 3, L 1       13.89    10.89       11.02    9.67
+  pfet W 0.42, L 0.35 9.79     10.89       10.08    7.33
+  same, another seed  9.79     10.89       10.96    7.98
+  nfet W 5, L 2       5.456    5.456       5.67     5.76
+  nfet W 3, L 1       5.456    5.456       5.60     5.64
+  ==================  =======  ==========  =======  ======
+
+The VT spread follows the simulation coefficient, and lies 20 % below the
+per-bin 13.89 where that applies.  The log(I) spread of the PMOS is lower
+still, because its current moves by only 0.85 (W 5, L 2) and 0.73 (W 0.42,
+L 0.35) of gm/ID for each volt of VT shift.  An offset bench measures the
+current, so its sigma can sit below the estimate from either coefficient.
+The sizing uses the larger of the two, so that a design holds under either
+model set.
 """
+import os
 import re
 import sys
+from dataclasses import dataclass
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 from lacon import kit
@@ -16,8 +53,17 @@ from lacon.kit import KitError
 MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 KIT_PREFIX = "sky130_fd_pr__"
+RESISTOR = "res_xhigh_po"
+CAPACITOR = "cap_mim_m3_1"
+MISMATCH_SECTION = "tt_mm"
 L_MIN_UM = 0.35      # the project draws no shorter channel
 TOL_UM = 0.001       # 1 nm
+INCLUDE_DEPTH = 16
+MULTIPLIERS = ("m", "mult", "mf", "nf")
+
+# terminals of each kind of kit device on an X line, and the element letters it may take
+TERMINALS = {"mos": 4, "resistor": 3, "resistor_w": 3, "capacitor": 2}
+LETTERS = {"mos": "xm", "resistor": "xr", "resistor_w": "xr", "capacitor": "xc"}
 
 _BIN_RE = re.compile(r"^\*.*\bBin\s+(\d+)\s*,\s*W\s*=\s*(\S+?)\s*,\s*L\s*=\s*(\S+?)\s*$")
 _COUNT_RE = re.compile(r"^\*\s*Number of bins\s*:\s*(\d+)\s*$", re.IGNORECASE)
@@ -25,18 +71,56 @@ _NUM_RE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$", re.I
 _SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
            ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
 _TOKEN_RE = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S*)|\S+""")
+_UNDECODED_RE = re.compile("[\udc80-\udcff]")
 
 
-# ---------------------------------------------------------------- the kit
+# KIT FILES
 
 def _kit_root(kit_root):
     return Path(kit_root) if kit_root is not None else kit.root()
 
 
-def kit_file(model, corner, kit_root=None):
-    return (_kit_root(kit_root) / "libs.ref" / "sky130_fd_pr" / "spice"
-            / f"{KIT_PREFIX}{model}__{corner}_discrete.corner.spice")
+def _spice_dir(kit_root):
+    return _kit_root(kit_root) / "libs.ref" / "sky130_fd_pr" / "spice"
 
+
+def _combined(kit_root, *parts):
+    return _kit_root(kit_root).joinpath("libs.tech", "combined", *parts)
+
+
+def kit_file(model, corner, kit_root=None):
+    return _spice_dir(kit_root) / f"{KIT_PREFIX}{model}__{corner}_discrete.corner.spice"
+
+
+def model_file(model, kit_root=None):
+    """Discrete tt model file, whose model blocks name the per-bin VT slope."""
+    return _spice_dir(kit_root) / f"{KIT_PREFIX}{model}__tt.pm3.spice"
+
+
+def mismatch_file(model, kit_root=None):
+    return _spice_dir(kit_root) / f"{KIT_PREFIX}{model}__mismatch.corner.spice"
+
+
+def model_library(kit_root=None):
+    """The kit's model library, which the benches name with `.lib`."""
+    return _combined(kit_root, "sky130.lib.spice")
+
+
+def _read(path):
+    path = Path(path)
+    try:
+        stat = path.stat()
+        return _read_cached(str(path), stat.st_mtime_ns, stat.st_size)
+    except (OSError, UnicodeDecodeError) as exc:
+        raise KitError(f"{path}: cannot read kit file: {exc}") from None
+
+
+@lru_cache(maxsize=32)
+def _read_cached(path, mtime_ns, size):
+    return Path(path).read_text(encoding="utf-8")
+
+
+# KIT POINTS
 
 def read_corner_file(path):
     """Set of (w_um, l_um) with a parameter block in one corner file.
@@ -78,10 +162,14 @@ def read_corner_file(path):
     return points
 
 
-def points(model, kit_root=None):
-    """Sorted (w_um, l_um) points of `model` with L >= 0.35 um, present in all corners."""
+def _check_model(model):
     if model not in MODELS:
         raise ValueError(f"model {model!r} is not one of {MODELS}")
+
+
+def points(model, kit_root=None):
+    """Sorted (w_um, l_um) points of `model` with L >= 0.35 um, present in all corners."""
+    _check_model(model)
     common = None
     for corner in CORNERS:
         found = read_corner_file(kit_file(model, corner, kit_root))
@@ -98,7 +186,231 @@ def is_binned(model, w, l, kit_root=None):
     return _near(w, l, points(model, kit_root))
 
 
-# ---------------------------------------------------------------- netlists
+# VT MISMATCH
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    lmin: float          # um, from the block's metres
+    lmax: float
+    wmin: float
+    wmax: float
+    slope: str | None    # parameter named on the vth0 line
+
+    def holds(self, w, l):
+        """Lower edge in, upper edge out, the rule ngspice bins by."""
+        return self.lmin <= l < self.lmax and self.wmin <= w < self.wmax
+
+
+@dataclass(frozen=True)
+class Point:
+    model: str
+    w: float
+    l: float
+    block: str
+    slope: str
+    avt_bin_mv_um: float
+    avt_sim_mv_um: float
+
+    @property
+    def avt_design_mv_um(self):
+        return max(self.avt_bin_mv_um, self.avt_sim_mv_um)
+
+
+def _metres_to_um(text, where):
+    try:
+        return round(float(text) * 1e6, 6)
+    except ValueError:
+        raise KitError(f"{where}: cannot read {text!r} as metres") from None
+
+
+def read_model_blocks(path, model):
+    """Model blocks of a discrete model file, in file order."""
+    text = _read(path)
+    starts = list(re.finditer(rf"(?im)^\.model\s+({KIT_PREFIX}{model}__model\.\d+)\s", text))
+    if not starts:
+        raise KitError(f"{path}: no model block of {model}")
+    blocks = []
+    for index, start in enumerate(starts):
+        end = starts[index + 1].start() if index + 1 < len(starts) else len(text)
+        body = text[start.end():end]
+        name = start[1]
+        bounds = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            found = re.findall(rf"(?<![\w]){key}\s*=\s*([^\s{{}}]+)", body, re.IGNORECASE)
+            if len(found) != 1:
+                raise KitError(f"{path}: block {name} has {len(found)} {key} values")
+            bounds[key] = _metres_to_um(found[0], f"{path}: block {name}")
+        vth0 = re.findall(r"(?<![\w])vth0\s*=\s*(\{[^}]*\}|\S+)", body, re.IGNORECASE)
+        slopes = set(re.findall(rf"{KIT_PREFIX}{model}__(vth0_slope\d*)\b", vth0[0])) if len(vth0) == 1 else set()
+        blocks.append(Block(name, slope=slopes.pop() if len(slopes) == 1 else None, **bounds))
+    return blocks
+
+
+def read_mismatch_slopes(path, model):
+    """The VT slopes of a mismatch corner file, in mV um."""
+    found = re.findall(rf"(?im)^\.param\s+{KIT_PREFIX}{model}__(vth0_slope\d*)\s*=\s*(\S+)\s*$", _read(path))
+    slopes = {}
+    for name, value in found:
+        if name in slopes:
+            raise KitError(f"{path}: {name} is set twice")
+        try:
+            slopes[name] = float(value) * 1e3
+        except ValueError:
+            raise KitError(f"{path}: cannot read {name} = {value}") from None
+    return slopes
+
+
+def avt_sim_mv_um(model, kit_root=None):
+    """VT mismatch of one device in the combined models that the simulations use, in mV um."""
+    _check_model(model)
+    name = f"sw_mm_vth0_{KIT_PREFIX}{model}"
+
+    # the device subcircuit must draw it as name * mismatch_factor / sqrt(l w mult)
+    fets = _combined(kit_root, "continuous", "models_fet.spice")
+    body = re.search(rf"(?ims)^\.subckt\s+{KIT_PREFIX}{model}\s.*?^\.ends", _read(fets))
+    draw = f"{name}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+    if not body or draw.lower() not in re.sub(r"\s+", "", body[0]).lower():
+        raise KitError(f"{fets}: the subcircuit of {model} does not draw its VT mismatch as {draw}")
+
+    glob = _combined(kit_root, "continuous", "models_global.spice")
+    values = re.findall(rf"(?im)^\+?\s*{name}\s*=\s*(\S+)", _read(glob))
+    factors = re.findall(r"(?im)^\.param\s+mismatch_factor\s*=\s*(\S+)\s*$", _section(MISMATCH_SECTION, kit_root))
+    if len(values) != 1 or len(factors) != 1:
+        raise KitError(f"{glob}: expected one {name} and one mismatch_factor in {MISMATCH_SECTION}, "
+                       f"found {len(values)} and {len(factors)}")
+    try:
+        return float(values[0]) * float(factors[0]) * 1e3
+    except ValueError:
+        raise KitError(f"{glob}: cannot read {name} = {values[0]} or mismatch_factor = {factors[0]}") from None
+
+
+def _section(section, kit_root=None):
+    library = model_library(kit_root)
+    found = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", _read(library))
+    if not found:
+        raise KitError(f"{library}: no section {section}")
+    return found[1]
+
+
+def library_sections(kit_root=None):
+    return set(re.findall(r"(?im)^\.lib\s+(\S+)\s*$", _read(model_library(kit_root))))
+
+
+def characterised(model, kit_root=None):
+    """Every characterised point of `model` with its model block and both VT coefficients."""
+    _check_model(model)
+    files = [kit_file(model, corner, kit_root) for corner in CORNERS] + [
+        model_file(model, kit_root), mismatch_file(model, kit_root), model_library(kit_root),
+        _combined(kit_root, "continuous", "models_fet.spice"),
+        _combined(kit_root, "continuous", "models_global.spice")]
+    stamps = []
+    for path in files:
+        try:
+            stat = path.stat()
+        except OSError as exc:
+            raise KitError(f"{path}: cannot read kit file: {exc}") from None
+        stamps.append((str(path), stat.st_mtime_ns, stat.st_size))
+    return list(_characterised(model, None if kit_root is None else str(kit_root), tuple(stamps)))
+
+
+@lru_cache(maxsize=16)
+def _characterised(model, kit_root, stamps):
+    sim = avt_sim_mv_um(model, kit_root)
+    blocks = read_model_blocks(model_file(model, kit_root), model)
+    slopes = read_mismatch_slopes(mismatch_file(model, kit_root), model)
+    out = []
+    for w, l in points(model, kit_root):
+        holding = [b for b in blocks if b.holds(w, l)]
+        if len(holding) != 1:
+            names = ", ".join(b.name for b in holding) or "none"
+            raise KitError(f"{model_file(model, kit_root)}: W {w:g} L {l:g} falls in "
+                           f"{len(holding)} model blocks ({names}), not one")
+        block = holding[0]
+        if block.slope is None:
+            raise KitError(f"{model_file(model, kit_root)}: vth0 of {block.name} names no vth0_slope")
+        if block.slope not in slopes:
+            raise KitError(f"{mismatch_file(model, kit_root)}: no {block.slope} of {model}")
+        out.append(Point(model, w, l, block.name, block.slope, slopes[block.slope], sim))
+    return tuple(out)
+
+
+def point(model, w, l, kit_root=None):
+    """The characterised point within 1 nm of finger (w, l); ValueError when there is none."""
+    for found in characterised(model, kit_root):
+        if _near(w, l, [(found.w, found.l)]):
+            return found
+    raise ValueError(f"{model} W {w:g} L {l:g} is not a characterised point")
+
+
+def avt_bin_mv_um(model, w, l, kit_root=None):
+    """Per-bin VT mismatch of the discrete model files, in mV um."""
+    return point(model, w, l, kit_root).avt_bin_mv_um
+
+
+def avt_design_mv_um(model, w, l, kit_root=None):
+    """The larger of the per-bin and the simulation coefficient, which sizing uses."""
+    return point(model, w, l, kit_root).avt_design_mv_um
+
+
+# RESISTORS, CAPACITORS AND SCALE
+
+def resistor_tags(kit_root=None):
+    """{name suffix: width in um} of the kit's fixed-width res_xhigh_po subcircuits
+    (0p35: 0.35), from the combined models."""
+    path = _combined(kit_root, "rescap", "sky130_fd_pr__model__res.model.spice")
+    found = re.findall(rf"(?im)^\.subckt\s+{KIT_PREFIX}{RESISTOR}_(\w+)\s[^\n]*\n"
+                       rf"\s*x\S*\s[^\n]*?{KIT_PREFIX}{RESISTOR}\s[^\n]*?\bw\s*=\s*([0-9.]+)", _read(path))
+    tags = {}
+    for tag, width in found:
+        value = round(float(width), 6)
+        if tag.lower() != f"{value:g}".replace(".", "p") or tag.lower() in tags:
+            raise KitError(f"{path}: {RESISTOR}_{tag} is drawn at W {width}")
+        tags[tag.lower()] = value
+    if not tags:
+        raise KitError(f"{path}: no fixed-width {RESISTOR} subcircuit")
+    return tags
+
+
+def resistor_widths(kit_root=None):
+    """Sorted widths in um of the kit's fixed-width res_xhigh_po subcircuits."""
+    return tuple(sorted(resistor_tags(kit_root).values()))
+
+
+def capacitor_range(kit_root=None):
+    """(wmin, wmax, lmin, lmax) in um of the MIM unit, from the kit's Magic device generator.
+
+    The SPICE models of the MIM capacitor carry no size range, so the range is the one
+    that the kit's own layout generator allows.
+    """
+    path = _kit_root(kit_root) / "libs.tech" / "magic" / f"{kit.NAME}.tcl"
+    body = re.search(rf"(?s)proc\s+sky130::{KIT_PREFIX}{CAPACITOR}_defaults\s*\{{\}}\s*\{{(.*?)\n\}}", _read(path))
+    if not body:
+        raise KitError(f"{path}: no defaults of {CAPACITOR}")
+    limits = {}
+    for key in ("wmin", "wmax", "lmin", "lmax"):
+        found = re.findall(rf"\b{key}\s+([0-9.]+)", body[1])
+        if len(found) != 1:
+            raise KitError(f"{path}: {CAPACITOR} has {len(found)} values of {key}")
+        limits[key] = float(found[0])
+    if not (0 < limits["wmin"] <= limits["wmax"] and 0 < limits["lmin"] <= limits["lmax"]):
+        raise KitError(f"{path}: {CAPACITOR} range {limits} is not a range")
+    return limits["wmin"], limits["wmax"], limits["lmin"], limits["lmax"]
+
+
+def kit_scale(kit_root=None):
+    """The `.option scale` of the kit's models, in metres per unit of W and L."""
+    path = _combined(kit_root, "continuous", "models_global.spice")
+    found = set(re.findall(r"(?im)^\.option\s+scale\s*=\s*(\S+)\s*$", _read(path)))
+    if len(found) != 1:
+        raise KitError(f"{path}: expected one '.option scale', found {sorted(found) or 'none'}")
+    try:
+        return _number(found.pop())
+    except ValueError as exc:
+        raise KitError(f"{path}: cannot read scale {exc}") from None
+
+
+# NETLIST TEXT
 
 def _number(text):
     """A SPICE number: plain, with exponent, or with a scale letter (5u, 2meg)."""
@@ -114,34 +426,22 @@ def _number(text):
     raise ValueError(text)
 
 
-def _length_um(text):
-    """A length in um.  A scale letter means metres (5u = 5 um); a plain
-    number is um unless it is below 0.001, when it is metres (5e-06 = 5 um)."""
-    value = _number(text)
-    if _NUM_RE.match(text)[2] or abs(value) < 1e-3:
-        return value * 1e6
-    return value
+def _strip_comment(line):
+    """ngspice ends a statement at ';' or '//' anywhere, and at '$' after a blank.
+    On an .include or .lib line, $NAME is an environment variable instead."""
+    cut = len(line)
+    for mark in (";", "//"):
+        if mark in line:
+            cut = min(cut, line.index(mark))
+    names_a_file = re.match(r"(?i)\.(inc|include|lib)\s", line)
+    dollar = re.search(r"(?:^|\s)\$(?![A-Za-z_{])" if names_a_file else r"(?:^|\s)\$", line)
+    if dollar:
+        cut = min(cut, dollar.start())
+    return line[:cut].strip()
 
 
-def _logical_lines(text):
-    """(line number, text) of each statement: comments dropped, `+` lines joined."""
-    out = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.sub(r"(^|\s)[$;].*$", "", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                out.append((number, line))     # reported as unparseable below
-            else:
-                out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
-            continue
-        out.append((number, line))
-    return out
-
-
-def _parse_instance(line):
-    """(name, nodes, cell, params) of an X or M line; raises ValueError."""
+def _split(line):
+    """(name, positional tokens, params) of an element line; raises ValueError."""
     tokens = _TOKEN_RE.findall(re.sub(r"\s*=\s*", "=", line))
     positional, params = [], {}
     for token in tokens[1:]:
@@ -157,105 +457,410 @@ def _parse_instance(line):
             positional.append(token)
     if "=" in tokens[0] or not positional:
         raise ValueError("no model or subcircuit name")
-    if tokens[0][0] in "mM" and len(positional) != 5:
+    return tokens[0], positional, params
+
+
+def _parse_instance(line):
+    """(name, nodes, cell, params) of an X or M line; raises ValueError."""
+    name, positional, params = _split(line)
+    if name[0] in "mM" and len(positional) != 5:
         raise ValueError("an M line needs 4 terminals and a model")
-    return tokens[0], positional[:-1], positional[-1], params
+    return name, positional[:-1], positional[-1], params
+
+
+def _is_value(token):
+    if token[0] in "{'\"":
+        return True
+    try:
+        _number(token)
+        return True
+    except ValueError:
+        return False
+
+
+def _parse_two_terminal(line):
+    """(name, nodes, model or None, params) of an R or C line; raises ValueError.
+
+    After the two nodes come a value, a model name, or both (R1 a b 1k, or
+    R1 a b sky130_fd_pr__res_xhigh_po w=1.41 l=10).
+    """
+    name, positional, params = _split(line)
+    if len(positional) < 2:
+        raise ValueError("an R or C line needs two nodes")
+    nodes, rest = positional[:2], positional[2:]
+    models = [token for token in rest if not _is_value(token)]
+    if len(rest) > 2 or len(models) > 1 or len(rest) - len(models) > 1:
+        raise ValueError("more than a value and a model after the nodes")
+    if not rest and name[0].lower() not in params:
+        raise ValueError("no value or model")
+    return name, nodes, models[0] if models else None, params
+
+
+def _reads_as_device(line):
+    letter = line[0].lower()
+    try:
+        if letter in "xm":
+            _parse_instance(line)
+        elif letter in "rc":
+            _parse_two_terminal(line)
+        else:
+            return len(line.split()) >= 3
+    except ValueError:
+        return False
+    return True
+
+
+def _is_title(line):
+    """A first line that reads as no device or command is the deck's title, as in SPICE.
+    A line with a parameter, a kit model or a name like M1 is never taken as one."""
+    first = line.split()[0]
+    if line[0] in ".+" or "=" in line or KIT_PREFIX in line.lower():
+        return False
+    if not first[0].isalpha():
+        return True
+    return not first[-1].isdigit() and not _reads_as_device(line)
+
+
+def _statements(path, text, top):
+    """(number, text) of each statement of one file, and the problems met.
+
+    Comments are dropped and `+` lines joined.  Text outside comments must be UTF-8.
+    """
+    out, problems = [], []
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.strip()
+        if stripped.startswith("*"):
+            continue
+        line = _strip_comment(stripped)
+        if not line:
+            continue
+        if top and number == 1 and _is_title(line):
+            continue
+        if _UNDECODED_RE.search(line):
+            problems.append(f"{path}:{number}: cannot read: a byte that is not UTF-8 outside a comment")
+            continue
+        if line.startswith("+"):
+            if not out:
+                problems.append(f"{path}:{number}: cannot parse: a continuation line with nothing to continue")
+            else:
+                out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
+            continue
+        out.append((number, line))
+    return out, problems
+
+
+def _file_argument(line):
+    """The path of an .include or .lib line and what follows it; quotes removed, $VARS expanded."""
+    rest = line.split(None, 1)[1].strip() if len(line.split()) > 1 else ""
+    quoted = re.match(r"""^(['"])(.*?)\1(.*)$""", rest)
+    if quoted:
+        target, after = quoted[2], quoted[3].split()
+    else:
+        target, after = (rest.split()[0], rest.split()[1:]) if rest else ("", [])
+    return os.path.expandvars(target), after
+
+
+def _inside(path, folder):
+    try:
+        path.resolve().relative_to(folder.resolve())
+        return True
+    except ValueError:
+        return False
+
+
+class _Deck:
+    """Statements of a netlist and the files it includes, with problems and notes."""
+
+    def __init__(self, kit_root):
+        self.kit_root = kit_root
+        self.statements, self.problems, self.notes = [], [], []
+        self.read, self.unreadable = set(), False
+
+    def add_file(self, path, text, stack, top=False):
+        lines, problems = _statements(path, text, top)
+        self.problems += problems
+        in_control = False
+        for number, line in lines:
+            where = f"{path}:{number}"
+            word = line.split()[0].lower()
+            if in_control:
+                in_control = word != ".endc"
+            elif word == ".control":
+                in_control = True
+            elif word in (".include", ".inc"):
+                self.include(path, where, line, stack)
+            elif word == ".lib":
+                self.library(path, where, line)
+            else:
+                self.statements.append((path, number, line))
+        if in_control:
+            self.problems.append(f"{path}:{lines[-1][0]}: cannot parse: .control without .endc")
+
+    def include(self, path, where, line, stack):
+        target, after = _file_argument(line)
+        if not target or after:
+            self.problems.append(f"{where}: cannot parse: {line[:60]}")
+            return
+        file = Path(target) if Path(target).is_absolute() else Path(path).parent / target
+        if _inside(file, _kit_root(self.kit_root)):
+            self.problems.append(f"{where}: includes the kit file {file}; "
+                                 f"name the kit's model library with .lib instead")
+            return
+        key = file.resolve()
+        if key in stack:
+            self.problems.append(f"{where}: {file} includes itself")
+            return
+        if len(stack) >= INCLUDE_DEPTH:
+            self.problems.append(f"{where}: includes nest deeper than {INCLUDE_DEPTH} files")
+            return
+        if key in self.read:
+            return                       # read once already, its devices checked there
+        try:
+            text = _decode(file.read_bytes())
+        except (OSError, ValueError) as exc:
+            self.problems.append(f"{where}: cannot read included file {file}: {exc}")
+            return
+        self.read.add(key)
+        self.add_file(file, text, stack | {key})
+
+    def library(self, path, where, line):
+        target, after = _file_argument(line)
+        if not target or len(after) != 1:
+            self.problems.append(f"{where}: cannot parse: .lib needs a file and a section: {line[:60]}")
+            return
+        file = Path(target) if Path(target).is_absolute() else Path(path).parent / target
+        library = model_library(self.kit_root)
+        if file.resolve() != library.resolve():
+            self.problems.append(f"{where}: .lib {file} is not followed; only the kit's model "
+                                 f"library {library} may be named with .lib")
+        elif after[0].lower() not in {s.lower() for s in library_sections(self.kit_root)}:
+            self.problems.append(f"{where}: the kit's model library has no section {after[0]}")
+        else:
+            self.notes.append(f"{where}: note: the kit's model library ({after[0]}) is not read")
+
+
+def _decode(data):
+    if b"\x00" in data:
+        raise ValueError("it holds a NUL byte, so it is not a text file")
+    return data.decode("utf-8-sig", errors="surrogateescape")
+
+
+def read_deck(path, kit_root=None):
+    """A netlist with its includes followed: statements as (file, line number, text),
+    problems and notes."""
+    deck = _Deck(kit_root)
+    try:
+        text = _decode(Path(path).read_bytes())
+    except (OSError, ValueError) as exc:
+        deck.problems.append(f"{path}: cannot read netlist: {exc}")
+        deck.unreadable = True
+        return deck
+    deck.read.add(Path(path).resolve())
+    deck.add_file(path, text, frozenset({Path(path).resolve()}), top=True)
+    return deck
+
+
+# DEVICE CHECKS
+
+class _Kit:
+    """What the device checks need from the kit, read when first needed and once a netlist."""
+
+    def __init__(self, kit_root):
+        self.kit_root = kit_root
+        self._points = {}
+
+    @cached_property
+    def scale(self):
+        return kit_scale(self.kit_root)
+
+    @cached_property
+    def resistors(self):
+        return resistor_tags(self.kit_root)
+
+    @cached_property
+    def capacitor_range(self):
+        return capacitor_range(self.kit_root)
+
+    def points(self, model):
+        if model not in self._points:
+            self._points[model] = points(model, self.kit_root)
+        return self._points[model]
+
+
+def _length_um(text, scale):
+    """A length in um: the number, with its scale letter, times the deck's scale."""
+    return _number(text) * scale * 1e6
+
+
+def _kind(cell, kit_data):
+    """(kind, model) of a kit device name, kind None when the name is no known device."""
+    cell = cell.lower()
+    if not cell.startswith(KIT_PREFIX):
+        return None, cell
+    model = cell[len(KIT_PREFIX):]
+    if model in MODELS:
+        return "mos", model
+    if model == RESISTOR:
+        return "resistor", model
+    if model == CAPACITOR:
+        return "capacitor", model
+    if model.startswith(RESISTOR + "_") and model[len(RESISTOR) + 1:] in kit_data.resistors:
+        return "resistor_w", model
+    return None, model
+
+
+def _known(kit_data):
+    fixed = [f"{RESISTOR}_{tag}" for tag in kit_data.resistors]
+    return "known: " + ", ".join(KIT_PREFIX + m for m in (*MODELS, RESISTOR, *fixed, CAPACITOR))
 
 
 def check_netlist(path, kit_root=None):
-    """Problems of one SPICE netlist, one string each; [] when it passes.
+    """Problems of one SPICE netlist and the files it includes, one string each; [] when it passes.
 
-    Every X or M line is a device unless it instantiates a subcircuit
-    defined in the same file whose name does not contain `fet`.  A device
-    must use one of MODELS (as sky130_fd_pr__<model>), have W and L on a
-    characterised point, and have m, mult and nf of 1 when given.  Kit
-    errors raise KitError.
+    Every X or M line is a device unless it instantiates a subcircuit defined in the
+    deck whose name does not contain `fet`, and every R or C line that names a model
+    is one too.  A MOS must sit on a characterised point, an xhigh_po resistor on a
+    kit width and a MIM unit inside the kit's range, with m, mult, mf and nf of 1
+    when given.  W and L are in units of the kit's scale, which is the only scale a
+    netlist may set.  Kit errors raise KitError.
     """
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as exc:
-        return [f"{path}: cannot read netlist: {exc}"]
-    lines = _logical_lines(text)
-    problems = []
+    return _check(path, kit_root)[0]
 
-    def problem(number, message):
-        problems.append(f"{path}:{number}: {message}")
 
-    # pass 1: subcircuits defined here, and lines outside .control blocks
-    subckts, statements, depth, in_control = set(), [], 0, False
-    for number, line in lines:
-        word = line.split()[0].lower()
-        if in_control:
-            in_control = word != ".endc"
-        elif word == ".control":
-            in_control = True
-        elif word == ".subckt":
-            if len(line.split()) < 2:
-                problem(number, "cannot parse: .subckt without a name")
+def _check(path, kit_root=None):
+    """(problems, notes) of one netlist."""
+    deck = read_deck(path, kit_root)
+    problems = list(deck.problems)
+    if deck.unreadable:
+        return problems, deck.notes
+    kit_data = _Kit(kit_root)
+
+    def problem(source, number, message):
+        problems.append(f"{source}:{number}: {message}")
+
+    # pass 1: subcircuits and options
+    subckts, elements, depth, last = set(), [], 0, None
+    for source, number, line in deck.statements:
+        words = line.split()
+        word, last = words[0].lower(), (source, number)
+        if word == ".subckt":
+            if len(words) < 2:
+                problem(source, number, "cannot parse: .subckt without a name")
             else:
-                subckts.add(line.split()[1].lower())
+                subckts.add(words[1].lower())
             depth += 1
         elif word == ".ends":
             if depth == 0:
-                problem(number, "cannot parse: .ends without .subckt")
+                problem(source, number, "cannot parse: .ends without .subckt")
             depth = max(depth - 1, 0)
+        elif word in (".option", ".options", ".opt"):
+            for token in _TOKEN_RE.findall(re.sub(r"\s*=\s*", "=", line)):
+                if token.lower().startswith("scale="):
+                    message = _scale_problem(token.split("=", 1)[1], kit_data.scale)
+                    if message:
+                        problem(source, number, message)
         elif not word.startswith("."):
-            statements.append((number, line))
-    if in_control:
-        problem(lines[-1][0], "cannot parse: .control without .endc")
+            elements.append((source, number, line))
     if depth:
-        problem(lines[-1][0], "cannot parse: .subckt without .ends")
+        problem(*last, "cannot parse: .subckt without .ends")
 
     # pass 2: element lines
-    devices, points_of = 0, {}
-    for number, line in statements:
+    devices = 0
+    for source, number, line in elements:
         letter = line[0].lower()
         if not letter.isalpha():
-            problem(number, f"cannot parse: {line[:60]}")
+            problem(source, number, f"cannot parse: {line[:60]}")
             continue
-        if letter not in "xm":
+        if letter not in "xmrc":
             if len(line.split()) < 3:
-                problem(number, f"cannot parse: {line[:60]}")
+                problem(source, number, f"cannot parse: {line[:60]}")
+            elif KIT_PREFIX in line.lower():
+                devices += 1
+                problem(source, number, f"{line.split()[0]}: unknown model for element letter {letter.upper()} "
+                                        f"({_known(kit_data)})")
             continue
         try:
-            name, nodes, cell, params = _parse_instance(line)
+            if letter in "rc":
+                name, nodes, cell, params = _parse_two_terminal(line)
+            else:
+                name, nodes, cell, params = _parse_instance(line)
         except ValueError as exc:
-            problem(number, f"cannot parse: {exc}: {line[:60]}")
+            problem(source, number, f"cannot parse: {exc}: {line[:60]}")
             continue
-        for key in ("m", "mult", "nf"):
+        if cell is None:
+            continue                        # a resistor or capacitor without a model
+        for key in MULTIPLIERS:
             if key in params:
                 try:
                     ok = abs(_number(params[key]) - 1) < 1e-9
                 except ValueError:
                     ok = False
                 if not ok:
-                    problem(number, f"{name}: {key}={params[key]}, must be 1")
-        cell_lc = cell.lower()
-        model = cell_lc[len(KIT_PREFIX):] if cell_lc.startswith(KIT_PREFIX) else None
-        if model not in MODELS and "fet" not in cell_lc and cell_lc in subckts:
-            continue                       # an instance of a cell defined here
+                    problem(source, number, f"{name}: {key}={params[key]}, must be 1")
+        kind, model = _kind(cell, kit_data)
+        if kind is None and letter == "x" and model in subckts \
+                and "fet" not in model and not model.startswith(KIT_PREFIX):
+            continue                        # an instance of a cell defined in the deck
         devices += 1
-        if model not in MODELS:
-            problem(number, f"{name}: unknown model {cell} (known: "
-                            + ", ".join(KIT_PREFIX + m for m in MODELS) + ")")
+        if kind is None or letter not in LETTERS[kind]:
+            problem(source, number, f"{name}: unknown model {cell} for element letter {letter.upper()} "
+                                    f"({_known(kit_data)})")
             continue
-        if len(nodes) != 4:
-            problem(number, f"{name}: {len(nodes)} terminals, a transistor has 4")
+        terminals = TERMINALS[kind] if letter == "x" else len(nodes)
+        if len(nodes) != terminals:
+            problem(source, number, f"{name}: {len(nodes)} terminals, {model} has {terminals}")
         try:
-            w, l = _length_um(params["w"]), _length_um(params["l"])
-        except KeyError as exc:
-            problem(number, f"{name}: no {exc.args[0].upper()} given")
-            continue
+            sizes = {key: _length_um(params[key], kit_data.scale) for key in ("w", "l") if key in params}
         except ValueError as exc:
-            problem(number, f"{name}: cannot read length {exc}")
+            problem(source, number, f"{name}: cannot read length {exc}")
             continue
-        if model not in points_of:
-            points_of[model] = points(model, kit_root)
-        if not _near(w, l, points_of[model]):
-            problem(number, f"{name}: {model} W={w:g} L={l:g} is not a characterised point")
+        message = _size_problem(kind, model, sizes, kit_data)
+        if message:
+            problem(source, number, f"{name}: {message}")
     if not devices and not problems:
         problems.append(f"{path}: no devices found")
-    return problems
+    return problems, deck.notes
+
+
+def _scale_problem(value, kit):
+    try:
+        scale = _number(value)
+    except ValueError:
+        return f"cannot parse: scale={value}"
+    if abs(scale / kit - 1) > 1e-9:
+        return (f".option scale={value} is not the kit's scale {kit:g}, so the simulated "
+                f"W and L would not be the ones written here")
+    return None
+
+
+def _size_problem(kind, model, sizes, kit_data):
+    """What is wrong with the W and L of one kit device, or None."""
+    needed = "l" if kind == "resistor_w" else "wl"
+    for key in needed:
+        if key not in sizes:
+            return f"no {key.upper()} given"
+    w, l = sizes.get("w"), sizes["l"]
+    if kind == "mos":
+        if not _near(w, l, kit_data.points(model)):
+            return f"{model} W={w:g} L={l:g} is not a characterised point"
+        return None
+    if l <= 0 or (w is not None and w <= 0):
+        return f"{model} W and L must be positive"
+    if kind == "resistor_w":
+        width = kit_data.resistors[model[len(RESISTOR) + 1:]]
+        if w is not None and abs(w - width) > TOL_UM + 1e-9:
+            return f"{model} is drawn at W {width:g}, not W={w:g}"
+        return None
+    if kind == "resistor":
+        widths = sorted(kit_data.resistors.values())
+        if not any(abs(w - width) <= TOL_UM + 1e-9 for width in widths):
+            return f"{model} W={w:g} is not a kit width (" + ", ".join(f"{x:g}" for x in widths) + " um)"
+        return None
+    wmin, wmax, lmin, lmax = kit_data.capacitor_range
+    if not (wmin - 1e-9 <= w <= wmax + 1e-9 and lmin - 1e-9 <= l <= lmax + 1e-9):
+        return (f"{model} W={w:g} L={l:g} is outside the kit's range "
+                f"(W {wmin:g} to {wmax:g} um, L {lmin:g} to {lmax:g} um)")
+    return None
 
 
 def main(argv):
@@ -265,11 +870,11 @@ def main(argv):
     failed = False
     for path in argv:
         try:
-            problems = check_netlist(path)
+            problems, notes = _check(path)
         except KitError as exc:
             print(f"kit: {exc}")
             return 1
-        for line in problems:
+        for line in problems + notes:
             print(line)
         if not problems:
             print(f"{path}: ok, every device on a characterised point")

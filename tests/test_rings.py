@@ -3,11 +3,17 @@
 import os
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from lacon import cli, rings
+from lacon import cli, rings, rules
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "rings"))
+import ring_cases as cases  # noqa: E402  (tests/cases/rings/ring_cases.py)
+import ring_draw as draw  # noqa: E402
 
 DIFF, TAP, NWELL, POLY, NSDM, PSDM = (65, 20), (65, 44), (64, 20), (66, 20), (93, 44), (94, 20)
 
@@ -51,17 +57,20 @@ def ring_sides():
     }
 
 
-def ring_shapes(layout, cell, kind="p", well="none", missing=()):
-    """Four tap rectangles with their implant (psdm for kind p, nsdm for n).
+def ring_shapes(layout, cell, kind="p", well="none", missing=(), implant_margin=0.125):
+    """Four tap rectangles with their implant (psdm for kind p, nsdm for n),
+    contacted and strapped on met1 along each side as lacon/ring.py does.
 
     well: "none", "full" (nwell over the ring and everything in it) or
-    "band" (nwell only under the ring itself)."""
+    "band" (nwell only under the ring itself).  implant_margin: how far the
+    implant reaches past the tap, in um."""
     implant = PSDM if kind == "p" else NSDM
+    margin = round(implant_margin * 1000)
     for side, shape in ring_sides().items():
         if side in missing:
             continue
         paint(layout, cell, TAP, shape)
-        paint(layout, cell, implant, shape.enlarged(125, 125))
+        paint(layout, cell, implant, shape.enlarged(margin, margin))
     x1, y1, x2, y2 = HOLE
     outer = box(x1 - WIDTH - 0.2, y1 - WIDTH - 0.2, x2 + WIDTH + 0.2, y2 + WIDTH + 0.2)
     if well == "full":
@@ -70,6 +79,7 @@ def ring_shapes(layout, cell, kind="p", well="none", missing=()):
         band = kdb.Region(outer) - kdb.Region(box(x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2))
         for poly in band.each():
             paint(layout, cell, NWELL, poly)
+    draw.strap(layout, cell, HOLE, WIDTH, li_width=0.25, m1_width=0.25, missing=missing)
 
 
 def ring_cell(layout, name="lacon_ring", **kw):
@@ -424,13 +434,24 @@ proc pair {name d f} {
   }
   save $name
 }
-proc ring {name type well skip} {
+proc um {args} { return [join [lmap v $args {format %.3fum $v}]] }
+proc ring {name type contact well skip} {
   load $name -silent
   if {$well} { box -1.6um -1.6um 4.1um 2.25um; paint nwell }
   set sides {{-1.3 -1.3 3.8 -1} {-1.3 1.65 3.8 1.95} {-1.3 -1.3 -1 1.95} {3.5 -1.3 3.8 1.95}}
   foreach s [lreplace $sides $skip $skip] {
     lassign $s x1 y1 x2 y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um; paint $type
+    box {*}[um $x1 $y1 $x2 $y2]; paint $type
+    # contacts, li1, mcon and met1 on the side's centre line, as lacon/ring.py paints them
+    set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 > $y2 - $y1} {
+      set strip [list [expr {$x1 + 0.065}] [expr {$cy - 0.085}] [expr {$x2 - 0.065}] [expr {$cy + 0.085}]]
+    } else {
+      set strip [list [expr {$cx - 0.085}] [expr {$y1 + 0.065}] [expr {$cx + 0.085}] [expr {$y2 - 0.065}]]
+    }
+    lassign $strip a b c d
+    box {*}[um $a $b $c $d]; paint $contact; paint viali
+    box {*}[um [expr {$a - 0.06}] [expr {$b - 0.06}] [expr {$c + 0.06}] [expr {$d + 0.06}]]; paint metal1
   }
   save $name
 }
@@ -443,9 +464,9 @@ proc top {name p r} {
 }
 pair lacon_diffpair_n ndiff nfet
 pair lacon_diffpair_p pdiff pfet
-ring ring_p psubdiff 0 9
-ring ring_n nsubdiff 1 9
-ring ring_p_open psubdiff 0 3
+ring ring_p psubdiff psc 0 9
+ring ring_n nsubdiff nsc 1 9
+ring ring_p_open psubdiff psc 0 3
 top nmos_ok lacon_diffpair_n ring_p
 top pmos_ok lacon_diffpair_p ring_n
 top nmos_in_n_ring lacon_diffpair_n ring_n
@@ -469,3 +490,227 @@ def test_gds_written_by_magic(tmp_path, capsys):
         assert path.is_file(), f"magic did not write {path.name}"
         code, out = run(capsys, str(path))
         assert code == want, out
+
+
+# --- the issue's classes, on cases drawn by tests/cases/rings/ring_cases.py ----------
+
+def check(layout, capsys, tmp_path, name="case.gds"):
+    return run(capsys, write(layout, tmp_path / name))
+
+
+# CLASS 1: a ring must be contacted and strapped on metal along its length.
+
+def test_floating_ring_fails(tmp_path, capsys):
+    code, out = check(cases.floating_ring(), capsys, tmp_path)
+    assert code != 0, out
+    assert "not contacted and strapped on metal along its length" in out
+    assert "floating ring ties nothing" in out
+
+
+@pytest.mark.parametrize("strap, why", [
+    (dict(contacts=False), "no licon"),                 # li1 and met1, but nothing ties them down
+    (dict(li=False), "no li1"),
+    (dict(metal=False), "no met1"),
+    (dict(m1_missing=("top",)), "met1 loop"),           # met1 open on one side
+    (dict(cut_missing=("bottom",)), "within 1 um"),     # one side with no contact
+    (dict(cut_missing=("left", "right")), "within 1 um"),
+])
+def test_ring_not_strapped_along_its_length_fails(tmp_path, capsys, strap, why):
+    code, out = check(cases.ringed(**strap), capsys, tmp_path)
+    assert code != 0, out
+    assert "not contacted and strapped on metal along its length" in out and why in out
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_strapped_ring_passes(tmp_path, capsys, kind):
+    code, out = check(cases.ringed(kind=kind), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_uncontacted_ring_in_the_old_helpers_fails(tmp_path, capsys):
+    # the hand-drawn ring of the tests above, with its strap taken off again
+    layout = new_layout()
+    top = layout.create_cell("top")
+    place(top, pair_cell(layout))
+    place(top, ring_cell(layout))
+    for spec in ((66, 44), (67, 20), (67, 44), (68, 20)):
+        layout.clear_layer(layout.layer(*spec))
+    code, out = run(capsys, write(layout, tmp_path / "t.gds"))
+    assert code != 0 and "floating ring" in out
+
+
+# CLASS 2: tap pieces join only where they overlap by the minimum width.
+
+def test_ring_pieces_touching_at_a_corner_fail(tmp_path, capsys):
+    code, out = check(cases.corner_overlap(0), capsys, tmp_path)
+    assert code != 0, out
+    assert "not inside any closed tap ring" in out
+
+
+def test_ring_pieces_overlapping_by_the_minimum_width_pass(tmp_path, capsys):
+    code, out = check(cases.corner_overlap(rules.DIFFTAP_1_WIDTH), capsys, tmp_path)   # 0.15 um
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("short", [0.001, 0.05, rules.DIFFTAP_1_WIDTH - 0.001])
+def test_ring_pieces_overlapping_below_the_minimum_width_fail(tmp_path, capsys, short):
+    code, out = check(cases.corner_overlap(round(rules.DIFFTAP_1_WIDTH - short, 3)), capsys, tmp_path)
+    assert code != 0, out
+    assert "not inside any closed tap ring" in out
+
+
+def test_ring_of_the_minimum_width_passes(tmp_path, capsys):
+    code, out = check(cases.ringed(width=rules.DIFFTAP_1_WIDTH), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_ring_just_narrower_than_the_minimum_width_fails(tmp_path, capsys):
+    code, out = check(cases.ringed(width=rules.DIFFTAP_1_WIDTH - 0.001), capsys, tmp_path)
+    assert code != 0, out
+    assert "not inside any closed tap ring" in out
+
+
+# the pair near the ring's edges (the named pair of the helpers above: its
+# diffusion spans x 0 to 2.5 um; the ring's tap spans x 3.5 to 3.8 um on the
+# right).  The ring's psdm stops at its tap here, so that it does not reach the
+# pair's diffusion and make it read as PMOS.
+
+def test_pair_just_inside_the_ring_passes(tmp_path, capsys):
+    code, out = run(capsys, ringed(tmp_path, pair_at=(0.999, 0), implant_margin=0))  # 1 nm clear of the tap
+    assert code == 0, out
+
+
+def test_pair_just_over_the_rings_inner_edge_fails(tmp_path, capsys):
+    code, out = run(capsys, ringed(tmp_path, pair_at=(1.001, 0), implant_margin=0))  # 1 nm over the tap
+    assert code != 0, out
+    assert "crosses" in out
+
+
+def test_pair_just_outside_the_ring_fails(tmp_path, capsys):
+    code, out = run(capsys, ringed(tmp_path, pair_at=(3.801, 0), implant_margin=0))  # 1 nm past its outer edge
+    assert code != 0, out
+    assert "not inside any closed tap ring" in out
+
+
+# CLASS 3: the ring must tie the body of the pair.
+
+def test_pmos_ring_on_a_separate_nwell_fails(tmp_path, capsys):
+    code, out = check(cases.pmos_in_own_well("band"), capsys, tmp_path)
+    assert code != 0, out
+    assert "PMOS pair" in out and "does not tie its body" in out
+
+
+@pytest.mark.parametrize("well, deep", [("full", False), ("band", True)])
+def test_pmos_ring_on_the_pairs_nwell_passes(tmp_path, capsys, well, deep):
+    # one n-well under ring and pair, or two n-wells joined by a deep n-well
+    code, out = check(cases.pmos_in_own_well(well, deep), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_nmos_pair_in_dnwell_with_ring_outside_fails(tmp_path, capsys):
+    code, out = check(cases.nmos_in_dnwell(ring_inside=False), capsys, tmp_path)
+    assert code != 0, out
+    assert "NMOS pair" in out and "does not tie its body" in out and "deep n-well" in out
+
+
+def test_nmos_pair_in_dnwell_with_ring_in_the_same_dnwell_passes(tmp_path, capsys):
+    code, out = check(cases.nmos_in_dnwell(ring_inside=True), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_nmos_pair_in_substrate_with_ring_on_dnwell_fails(tmp_path, capsys):
+    code, out = check(cases.nmos_ring_in_dnwell(), capsys, tmp_path)
+    assert code != 0, out
+    assert "does not tie its body" in out
+
+
+# CLASS 4: pairs are found by their devices, whatever their cells are named.
+
+@pytest.mark.parametrize("flat", [False, True])
+def test_unnamed_unringed_pair_beside_a_ringed_one_fails(tmp_path, capsys, flat):
+    code, out = check(cases.named_and_unnamed(flat=flat), capsys, tmp_path)
+    assert code != 0, out
+    problems = [line for line in out.splitlines() if "tap ring" in line]
+    assert len(problems) == 1, out
+    assert "is not inside any closed tap ring" in problems[0]
+    assert ("top" if flat else "input_stage") + " at (30.000, 0.000)" in problems[0]
+
+
+@pytest.mark.parametrize("flat", [False, True])
+def test_unnamed_ringed_pair_beside_a_ringed_one_passes(tmp_path, capsys, flat):
+    code, out = check(cases.named_and_unnamed(unnamed_ringed=True, flat=flat), capsys, tmp_path)
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("flat", [False, True])
+def test_flattened_or_renamed_clean_layout_passes(tmp_path, capsys, flat):
+    code, out = check(cases.hierarchy(flat=flat), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_renamed_pair_without_ring_is_found_in_its_cell(tmp_path, capsys):
+    code, out = check(cases.hierarchy(ringed_pair=False), capsys, tmp_path)
+    assert code != 0, out
+    assert "input_pair at (12.000, 23.000)" in out and "is not inside any closed tap ring" in out
+
+
+def test_mirrors_with_dummies_beside_a_ringed_pair_need_no_ring(tmp_path, capsys):
+    code, out = check(cases.mirror_beside_pair(), capsys, tmp_path)
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("case", [lambda: cases.mirror_beside_pair(with_pair=False),
+                                  cases.dummy_on_body, cases.lone_transistor],
+                         ids=["mirrors", "dummy_gated_by_the_body", "one_transistor"])
+def test_layout_with_no_pair_is_nothing_to_check(tmp_path, capsys, case):
+    code, out = check(case(), capsys, tmp_path)
+    assert code != 0, out
+    assert "nothing to check" in out
+
+
+@pytest.mark.xfail(strict=True, reason="a pair whose sides sit on two diffusions, sources joined "
+                   "on metal only, is not found: pairs are two transistors on one shared source diffusion")
+def test_pair_on_two_diffusions_is_found(tmp_path, capsys):
+    code, out = check(cases.split_source(), capsys, tmp_path)
+    assert code != 0, out
+
+
+# the built test cells, drawn by Magic from lacon/cells.py
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    from lacon import build, cells
+    assert shutil.which("magic"), "magic is not on PATH"
+    out = tmp_path_factory.mktemp("built")
+    return {name: build.build_layout(name, cells.TEST_CELLS[name]()[0], out)
+            for name in ("lacon_pair_cc_small", "lacon_pair_pmos")}
+
+
+def reread(path, flat=False, rename=False, drop_ring=False):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    if drop_ring:
+        for cell in list(layout.each_cell()):
+            if cell.name.startswith("lacon_ring"):
+                layout.delete_cell(cell.cell_index())
+    if flat:
+        draw.flattened(layout)
+    if rename:
+        for cell in layout.each_cell():
+            cell.name = cell.name.replace("lacon_diffpair", "block").replace("lacon_pair", "amp")
+    return layout
+
+
+@pytest.mark.parametrize("name", ["lacon_pair_cc_small", "lacon_pair_pmos"])
+@pytest.mark.parametrize("flat, rename", [(False, False), (True, False), (False, True), (True, True)])
+def test_built_cell_passes_flattened_or_renamed(built, tmp_path, capsys, name, flat, rename):
+    code, out = check(reread(built[name], flat, rename), capsys, tmp_path)
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("name", ["lacon_pair_cc_small", "lacon_pair_pmos"])
+@pytest.mark.parametrize("flat, rename", [(False, False), (True, True)])
+def test_built_cell_without_its_ring_fails(built, tmp_path, capsys, name, flat, rename):
+    code, out = check(reread(built[name], flat, rename, drop_ring=True), capsys, tmp_path)
+    assert code != 0, out
+    assert "is not inside any closed tap ring" in out

@@ -34,8 +34,8 @@ CI runs `.ci/run`, which installs the project, builds it, runs `make test` and t
 | Command | Does |
 |---|---|
 | `python3 -m lacon build [CELL...]` | writes the Magic layout, GDS, xschem views and LVS netlist of each test cell into `build/` (all cells by default) |
-| `python3 -m lacon check bins NETLIST...` | fails on any MOS device whose (W, L) is not a characterised point of its model, on `m` or `nf` other than 1, and on a netlist it cannot read |
-| `python3 -m lacon check rings GDS` | fails unless every differential pair in the layout lies inside a closed tap ring, and on a missing or unreadable file |
-| `python3 -m lacon check pelgrom REPORT` | compares the offset sigma of each pair row in a sign-off `report.json` of the primitives with its Pelgrom estimate, within a factor of 1.4 |
+| `python3 -m lacon check bins NETLIST...` | fails on any MOS device whose (W, L) is not a characterised point of its model, on an xhigh_po resistor off the kit's widths, on a MIM unit outside the kit's range, on `m`, `mult` or `nf` other than 1, on an unknown model or `.option scale`, on an include it cannot follow, and on a netlist it cannot read |
+| `python3 -m lacon check rings GDS` | fails unless every differential pair in the layout (found by its devices, whatever its cell is named) lies inside a closed tap ring that is contacted and strapped on metal1 and ties the pair's body, and on a missing or unreadable file |
+| `python3 -m lacon check pelgrom REPORT` | compares the offset sigma of every offset row in a sign-off `report.json` of the primitives with its Pelgrom estimate, within a factor of 1.4, and fails on a row it does not know or a report whose verdict is not PASS or OPEN |
 
 The `lacon` entry point runs the same commands. We use `python3 -m lacon` in the Makefile and CI because `signoff` plants its faults in copies of the project, where the installed entry point would still run the original.
