@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views signoff pelgrom test clean
+.PHONY: all build views signoff pelgrom test sizing clean
 .NOTPARALLEL:
 
 all: build signoff pelgrom
@@ -11,6 +11,7 @@ build:
 # the committed xschem views, which signoff compares with the built ones
 views: build
 	cp build/xschem/*.sym build/xschem/*.sch xschem/
+	cp build/benches/*.sp benches/
 
 # every configuration is run, and any failure fails the target
 signoff:
@@ -26,7 +27,13 @@ pelgrom:
 	python3 -m lacon check pelgrom build/signoff/primitives/report.json
 
 test:
-	python3 -m pytest -q
+	python3 -m pytest -q -rxX
+
+# gm/ID tables, the hand pass and its record over every condition; not part of CI
+sizing:
+	python3 -m lacon tables
+	python3 -m lacon hand
+	python3 -m lacon corners designs/miller_ota/design.toml --passives
 
 clean:
 	rm -rf build

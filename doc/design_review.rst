@@ -23,12 +23,12 @@ First review
      - At sf, -40 C, 1.1 V a load at gm/ID 10 needs VSG3 of 0.84 V. With vcm at 0.7 V and the tail at 0.2 V, M1 and M2 are left 0.05 to 0.09 V against a VDSAT of 0.04 to 0.06 V and fall into triode, so the DC gain is 47 to 55 dB. The scouting conditions held sf, -40 C only at 1.2 V.
      - serious
      - The hand pass holds VDD - VSG3 - (vcm - VGS1) at 4 UT + 50 mV or more at sf, -40 C, 1.1 V, and the tail headroom at fs, -40 C, 1.1 V. The load runs at gm/ID of 12 or more with about 80 um2 a device. M3, M4 and M6 move as one coordinate, because VSG6 sets ``out1``. sf and fs at -40 C, 1.1 V join the scouting conditions.
-     - Not built yet (listed in ``signoff/pending`` as ``unbuilt:sizing:hand_pass`` for the VDS1 unit test, and as ``unbuilt:sizing:corner_run`` for the 30-condition ``ac`` run).
+     - ``tests/test_hand.py`` holds the window on each side of 4 UT + 50 mV, with the 48 dB case refused. ``lacon corners`` on the hand record gave 71.2 dB at sf, -40 C, 1.1 V and 63.4 dB at worst over the 30 conditions (``doc/miller_ota_sizing.rst``).
    * - R2
      - At fs, 125 C, 1.1 V gm6 falls to 49 uS while the gate of M6 puts 0.7 to 0.9 pF on ``out1``, so the second pole drops to about 2.3 MHz. An Rz of 22.7 kOhm chosen at sf, -40 C is then near 1/gm6. The phase margin is 50 deg at fs and 51.5 deg at ff, 125 C, 1.1 V, and 48.5 deg with Rz 15% and Cc 11% low.
      - serious
      - C1 is part of the hand pass. Cc, Rz and I6/I4 are chosen at fs and ff, 125 C, 1.1 V with res and cap low, and the second pole must stand at 1.5 times the UGBW without the zero. M6 may take a shorter L than M4 at the same inversion level to keep C1 down.
-     - Not built yet (listed in ``signoff/pending`` as ``unbuilt:sizing:corner_run``, ``unbuilt:sizing:crossings`` for the run at fs, 125 C, 1.1 V with res and cap low, and ``unbuilt:sizing:hand_pass`` for the second pole against simulation).
+     - The hand pass holds the second pole, Rz over 1/gm6 and the zero rule at those conditions (``tests/test_hand.py``). The hand record's phase margin was 68.4 deg at worst over the 30 conditions and 62.3 deg with res and cap low (fs, 125 C, 1.2 V). The hand phase margin at tt is held within 5 deg of the bench's by ``tests/test_sizing.py``; the second pole itself is not compared with a simulation.
    * - R3
      - In an ABBA pair a dummy that abuts the end drain of M1, with gate, source and bulk on ``vss``, extracts as an nfet on that drain. The layout has one device more than the schematic and LVS fails. Mirrors and arrays have the same hazard.
      - serious
@@ -53,7 +53,7 @@ First review
      - ngspice reports VDS and VDSAT of a PMOS as positive, so turning their signs gives -0.35 V for a saturated M6. Every dummy reads VDS = 0 against a VDSAT of about 35 mV, so the figure is about -35 mV at every condition.
      - minor
      - The margin is \|VDS\| - \|VDSAT\| over devices whose drain and source are on different nets. Skipped dummies are counted and printed.
-     - Not built yet (listed in ``signoff/pending`` as ``unbuilt:bench:saturation_post``).
+     - ``benches/sat_margin.py`` with ``tests/test_sat_margin.py``: a PMOS, a dummy skipped and counted, a device in triode, two devices in both orders, and a garbled or missing operating point, which fails. One device's margin is compared with its node voltages and ``@m[vdsat]`` in a test that runs ngspice on the record.
    * - R8
      - The first CI budget gave 36 minutes on 8 cores, most of it parallel simulation. That is about 126 minutes on 2 cores against the 60-minute limit, and the gm/ID sweeps (one process a point) were left out.
      - serious on 2 cores
@@ -87,3 +87,55 @@ Second review
      - serious
      - The reference current is stored in the design record (``design.toml``), and every deck's value and the datasheet's are generated from it. The port table states it.
      - Not built yet (listed in ``signoff/pending`` as ``unbuilt:miller_ota:bias_current``).
+
+Sizing review
+-------------
+
+The plan's sizing part was reviewed again after probes of the first cells. The
+cases were worked from the kit's single-device operating points, and the last
+one on a first-cut schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The plan took one PMOS mismatch coefficient. The kit's binned model files give each bin its own (13.89, 9.79 or 10.89 mV um for pfet_01v8_lvt), so a load sized for 1.25 mV might give 1.6 mV.
+     - serious
+     - ``lacon.bins`` carries each point's binned coefficient and the simulated models' coefficient. The sizing uses the larger, and ``check pelgrom`` the simulated one, because that is what draws the sign-off's samples.
+     - ``tests/test_bins.py`` reads two bins of different coefficient against the model file. The PMOS pair bench gave 3.61 mV over 40 samples against 4.45 mV (simulated coefficient) and 5.67 mV (binned), so the simulated models do not follow the bins.
+   * - R11
+     - Load devices sized for offset put the mirror pole near 3 MHz and cost about 11 deg at a 1.3 MHz UGBW.
+     - serious
+     - The hand phase margin holds the mirror pole and its zero at twice its frequency.
+     - ``tests/test_hand.py`` (the doublet costs phase) and the hand phase margin within 5 deg of the bench at tt in ``tests/test_sizing.py``.
+   * - R12
+     - A fixed load gm/ID of 12 leaves M1 0.055 to 0.115 V at sf, -40 C, 1.1 V, below the 0.13 V that the plan needs.
+     - serious
+     - The window is checked on the tables for each pair and load option, with VGS1 taken with body effect. No gm/ID is fixed.
+     - ``tests/test_hand.py`` on each side of the edge. The hand record keeps 11 mV above the edge at sf, -40 C, 1.1 V.
+   * - R13
+     - VSD4 equals VSG6, which falls to 0.11 to 0.24 V at fs, 125 C, so gds4 rises and the DC gain falls to 45 to 52 dB.
+     - serious
+     - VSG6 at least VDSAT4 + 50 mV at fs and ff, 125 C, and gds4 read at VSD4 = VSG6.
+     - ``tests/test_hand.py`` on each side of the edge. The hand record gives 63.4 dB at fs, 125 C, 1.1 V on the bench.
+   * - R14
+     - By hand, 63 dB and the second-pole rule did not both hold at fs, 125 C.
+     - serious
+     - The DC gain target is 60.5 dB at fs and ff, 125 C, and conflicting targets give way in the plan's order, each one recorded.
+     - ``lacon hand`` prints the targets that gave way (none for the hand record) and the 30-condition run in ``doc/miller_ota_sizing.rst``.
+   * - R15
+     - The area budget counted too little gate and no cell overhead.
+     - minor
+     - The hand pass estimates the cell from the measured fill of the drawn pair cells (about 20%) plus the MIM array.
+     - The area row after layout, which is not built yet (``unbuilt:miller_ota:layout``).
+   * - R16
+     - The ring check passed a floating ring, pieces touching at a corner, a ring that does not tie the pair's body and an unringed pair under another cell name.
+     - serious
+     - A ring counts only when it is contacted and strapped, its pieces overlap by the minimum width, and it ties the pair's body. Pairs are found by their devices.
+     - ``tests/test_rings.py``, a case for each class.

@@ -5,9 +5,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lacon import kit, xschem
+from lacon import design, kit, netlist, xschem
 from lacon.cells import PRIMITIVE_SYMBOLS, TEST_CELLS
 from lacon.magic import script
+
+RECORD = Path("designs/miller_ota/design.toml")
+DECK_WRITER = Path("benches/write_decks.py")
 
 
 def run_magic(tcl_path, log_path):
@@ -50,18 +53,32 @@ def build_symbols(out):
         xschem.write_symbol(circuit, out / "xschem", netlisted)
 
 
+def build_opamp(out):
+    """The op-amp's xschem views and netlist, and its benches, all from the design record."""
+    record = design.load(RECORD)
+    build_netlist(netlist.NAME, netlist.circuit(record), out)
+    result = subprocess.run([sys.executable, str(DECK_WRITER), str(RECORD), "--out", str(out / "benches")],
+                            capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        raise RuntimeError(f"{DECK_WRITER} failed: {result.stderr.strip()}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon build")
     parser.add_argument("cells", nargs="*", help="test cells (default: all)")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    names = args.cells or list(TEST_CELLS)
+    names = args.cells or list(TEST_CELLS) + [netlist.NAME]
 
     # a view left from an earlier build would pass the comparison with a stale committed one
     if not args.cells:
         shutil.rmtree(out / "xschem", ignore_errors=True)
     for name in names:
+        if name == netlist.NAME:
+            build_opamp(out)
+            print(f"built {name} (schematic and benches; no layout yet)")
+            continue
         if name not in TEST_CELLS:
             print(f"unknown cell {name}", file=sys.stderr)
             return 2

@@ -1,22 +1,22 @@
+import importlib
 import sys
+
+USAGE = ("usage: lacon check bins NETLIST... | lacon check rings GDS | lacon check pelgrom REPORT\n"
+         "       lacon build [CELL...] | lacon tables | lacon hand | lacon netlist DESIGN\n"
+         "       lacon measure DESIGN --at CORNER,TEMP,VDD[,RES_CAP] | lacon corners DESIGN")
+
+CHECKS = {"bins": "bins", "rings": "rings", "pelgrom": "pelgrom"}
+COMMANDS = {"build": "build", "tables": "tables", "hand": "hand", "netlist": "netlist",
+            "measure": "measure", "corners": "corners"}
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    usage = "usage: lacon check bins NETLIST... | lacon check rings GDS | lacon check pelgrom REPORT | lacon build [CELL...]"
-    if argv[:2] == ["check", "bins"]:
-        from lacon import bins
-        return bins.main(argv[2:])
-    if argv[:2] == ["check", "rings"]:
-        from lacon import rings
-        return rings.main(argv[2:])
-    if argv[:2] == ["check", "pelgrom"]:
-        from lacon import pelgrom
-        return pelgrom.main(argv[2:])
-    if argv[:1] == ["build"]:
-        from lacon import build
-        return build.main(argv[1:])
-    print(usage, file=sys.stderr)
+    if argv[:1] == ["check"] and len(argv) > 1 and argv[1] in CHECKS:
+        return importlib.import_module(f"lacon.{CHECKS[argv[1]]}").main(argv[2:])
+    if argv and argv[0] in COMMANDS:
+        return importlib.import_module(f"lacon.{COMMANDS[argv[0]]}").main(argv[1:])
+    print(USAGE, file=sys.stderr)
     return 2
 
 

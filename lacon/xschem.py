@@ -53,15 +53,15 @@ def _read_kit_pins(path):
     return pins
 
 
-def _kit_pins(model):
+def _kit_pins(model, expected=("d", "g", "s", "b")):
     # Pin positions are taken from the kit symbol because the pfet symbols put D and S
     # on the opposite corners from the nfet ones.
     path = _kit_dir() / "sky130_fd_pr" / f"{model}.sym"
     if not path.is_file():
         raise XschemError(f"kit has no xschem symbol for {model}")
     pins = _read_kit_pins(str(path))
-    if set(pins) != {"d", "g", "s", "b"}:
-        raise XschemError(f"{path} does not have exactly the pins D G S B")
+    if set(pins) != set(expected):
+        raise XschemError(f"{path} does not have exactly the pins {' '.join(expected).upper()}")
     return pins
 
 
@@ -164,8 +164,23 @@ def schematic(circuit: Circuit) -> str:
             labels += 1
             lines.append(_label(claim(f"lab{labels}"), net, x + px, y + py, px > 0))
 
+    # kit passives, one symbol a unit, after the transistors
+    for offset, passive in enumerate(circuit.passives):
+        pins = _kit_pins(passive.model, tuple(pin.lower() for pin, _ in passive.pins))
+        row, column = divmod(len(circuit.devices) + offset, DEVICE_COLUMNS)
+        x = DEVICE_ORIGIN[0] + column * DEVICE_PITCH[0]
+        y = DEVICE_ORIGIN[1] + row * DEVICE_PITCH[1]
+        values = " ".join(f"{key}={value:g}" for key, value in passive.params)
+        lines.append(f"C {{sky130_fd_pr/{passive.model}.sym}} {x} {y} 0 0 "
+                     f"{{name={claim(passive.name)} {values} model={passive.model} spiceprefix=X}}")
+        for pin, net in passive.pins:
+            _check_name(net, "net")
+            px, py = pins[pin.lower()]
+            labels += 1
+            lines.append(_label(claim(f"lab{labels}"), net, x + px, y + py, px > 0))
+
     # sub-circuit instances, one row below the devices
-    rows = math.ceil(len(circuit.devices) / DEVICE_COLUMNS)
+    rows = math.ceil((len(circuit.devices) + len(circuit.passives)) / DEVICE_COLUMNS)
     x = DEVICE_ORIGIN[0]
     for instance in circuit.instances:
         ports = instance.cell.ports

@@ -2,7 +2,7 @@
 
 LACON is a Python library of analog layout primitives for the SKY130 PDK. Each primitive writes Magic Tcl that paints its own devices, and an xschem symbol and an ngspice testbench are kept beside it. Every transistor is drawn at a finger size that the kit characterised, one instance per finger, so a sizing between bins can't reach the layout.
 
-The first release is meant to prove the library on a two-stage Miller op-amp at 1.2 V, sized by code and laid out from the primitives alone. The op-amp is not built yet. What exists today is the differential pair (interdigitated and common-centroid, with dummies), the guard ring, the pair test cells with their testbenches, and the binning, ring and Pelgrom checks. Everything that is not built or not met stands as a row in `signoff/pending`.
+The first release is meant to prove the library on a two-stage Miller op-amp at 1.2 V, sized by code and laid out from the primitives alone. What exists today is the differential pair (interdigitated and common-centroid, with dummies), the guard ring, the pair test cells with their testbenches, the binning, ring and Pelgrom checks, and the op-amp's sizing: gm/ID tables of every characterised point, a hand pass that writes the design record `designs/miller_ota/design.toml`, the op-amp's schematic and its benches. The op-amp's layout is not built yet. Everything that is not built or not met stands as a row in `signoff/pending`.
 
 ## Tools
 
@@ -23,7 +23,9 @@ make
 make test
 ```
 
-`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the two benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views over the committed ones in `xschem/`, which the sign-off compares. `make test` runs the unit tests. Note that the tests read the kit, and some of them call Magic and xschem.
+`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the two benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views over the committed ones in `xschem/`, which the sign-off compares. `make test` runs the unit tests and prints the listed misses (tests marked as expected failures). Note that the tests read the kit, and some of them call Magic, xschem and ngspice. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition. It is not part of CI.
+
+We build the gm/ID tables with our own ngspice sweep rather than pygmid, because every table must belong to exactly one characterised point, at the kit's own corner sections, with a body-bias axis.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -36,6 +38,11 @@ CI runs `.ci/run`, which installs the project, builds it, runs `make test` and t
 | `python3 -m lacon build [CELL...]` | writes the Magic layout, GDS, xschem views and LVS netlist of each test cell into `build/` (all cells by default) |
 | `python3 -m lacon check bins NETLIST...` | fails on any MOS device whose (W, L) is not a characterised point of its model, on an xhigh_po resistor off the kit's widths, on a MIM unit outside the kit's range, on `m`, `mult` or `nf` other than 1, on an unknown model or `.option scale`, on an include it cannot follow, and on a netlist it cannot read |
 | `python3 -m lacon check rings GDS` | fails unless every differential pair in the layout (found by its devices, whatever its cell is named) lies inside a closed tap ring that is contacted and strapped on metal1 and ties the pair's body, and on a missing or unreadable file |
+| `python3 -m lacon tables` | writes the gm/ID tables of every characterised point at every corner and temperature into `build/tables/` (about a minute on 4 workers) |
+| `python3 -m lacon hand` | runs the hand pass on the tables and writes `designs/miller_ota/design.toml` |
+| `python3 -m lacon netlist DESIGN` | writes the op-amp's subcircuit from a design record, one instance a finger |
+| `python3 -m lacon measure DESIGN --at CORNER,TEMP,VDD[,RES_CAP]` | runs `benches/ac.sp` on the record's netlist with the kit's models and prints its figures |
+| `python3 -m lacon corners DESIGN [--passives]` | runs the same bench at every condition of the locked rows (with `--passives` also with res and cap low and high), prints the worst of each row and the hand figures beside the simulated ones |
 | `python3 -m lacon check pelgrom REPORT` | compares the offset sigma of every offset row in a sign-off `report.json` of the primitives with its Pelgrom estimate, within a factor of 1.4, and fails on a row it does not know or a report whose verdict is not PASS or OPEN |
 
 The `lacon` entry point runs the same commands. We use `python3 -m lacon` in the Makefile and CI because `signoff` plants its faults in copies of the project, where the installed entry point would still run the original.
