@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views signoff pelgrom test sizing clean
+.PHONY: all build views signoff pelgrom test sizing datasheet clean
 .NOTPARALLEL:
 
 all: build signoff pelgrom
@@ -28,6 +28,10 @@ pelgrom:
 
 test:
 	python3 -m pytest -q -rxX
+
+# the op-amp's datasheet from its last sign-off run
+datasheet:
+	python3 doc/write_datasheet.py
 
 # gm/ID tables, the hand pass and its record over every condition; not part of CI
 sizing:

@@ -28,5 +28,6 @@ let mhz = real(frequency) / 1e6
 meas ac gain_db find gain at=1
 meas ac ugbw_mhz find mhz when gain=0 fall=1
 meas ac pm_deg find margin when gain=0 fall=1
+wrdata bode.txt gain margin
 .endc
 .end

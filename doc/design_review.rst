@@ -43,7 +43,7 @@ First review
      - With the Rz strip open the node between Rz and Cc has no DC path. ngspice stops on a singular matrix after gmin and source stepping fail, and a void run is no catch, so only the LVS half of the fault would be delivered.
      - serious
      - The op-amp's configuration sets ``rshunt=1e12`` in its spice options. In a schematic check the opened design gave a phase margin of -27 deg and the clean gain moved by 0.0003 dB. The clean figures are compared with and without it.
-     - Not built yet (listed in ``signoff/pending`` as ``unbuilt:fault:rz_open_phase_margin`` and ``unbuilt:fault:rz_open_lvs``, and as ``unbuilt:miller_ota:config`` for the option and the comparison).
+     - ``signoff/miller_ota.toml`` sets the option. With and without it, ``signoff sim`` at tt, 27 C, 1.2 V and at fs, 125 C, 1.1 V gave the same gain, UGBW and phase margin to five digits, and offsets 0.1 uV apart (``doc/miller_ota.rst``). The fault itself needs the layout (listed in ``signoff/pending`` as ``unbuilt:fault:rz_open_phase_margin`` and ``unbuilt:fault:rz_open_lvs``).
    * - R6
      - A gate pitch below the 0.21 um poly spacing, with L of 2 to 4 um, makes neighbouring gates overlap. Magic allows touching poly, so DRC reports nothing, and the merged gate is a different device that only LVS sees.
      - serious
@@ -86,7 +86,7 @@ Second review
      - Nothing ties the bias current in the sign-off decks to the current that the search chose. With 2 uA in the decks and 1.5 uA recorded by the search, sign-off measures a UGBW of 1.2 MHz for a design that gives about 0.9 MHz at its recorded current.
      - serious
      - The reference current is stored in the design record (``design.toml``), and every deck's value and the datasheet's are generated from it. The port table states it.
-     - Not built yet (listed in ``signoff/pending`` as ``unbuilt:miller_ota:bias_current``).
+     - ``ib_ua`` is kept in ``designs/miller_ota/design.toml``. ``benches/write_decks.py`` writes it into all four decks, which ``[[rebuilt]]`` holds to the record, and ``doc/write_datasheet.py`` into the port table. ``tests/test_opamp_views.py`` changes it in a copy of the record and sees every deck change.
 
 Sizing review
 -------------

@@ -3,11 +3,12 @@ import sys
 
 USAGE = ("usage: lacon check bins NETLIST... | lacon check rings GDS | lacon check pelgrom REPORT\n"
          "       lacon build [CELL...] | lacon tables | lacon hand | lacon netlist DESIGN\n"
-         "       lacon measure DESIGN --at CORNER,TEMP,VDD[,RES_CAP] | lacon corners DESIGN")
+         "       lacon measure DESIGN --at CORNER,TEMP,VDD[,RES_CAP] | lacon corners DESIGN\n"
+         "       lacon search --budget N --seed S [--random]")
 
 CHECKS = {"bins": "bins", "rings": "rings", "pelgrom": "pelgrom"}
 COMMANDS = {"build": "build", "tables": "tables", "hand": "hand", "netlist": "netlist",
-            "measure": "measure", "corners": "corners"}
+            "measure": "measure", "corners": "corners", "search": "search"}
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ["pair_gate_gap", "ring_deleted", "finger_off_bin"]
+PATCHES = ["pair_gate_gap", "ring_deleted", "finger_off_bin", "cc_quarter"]
 
 
 def dry_run(patch, tree):

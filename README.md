@@ -2,7 +2,7 @@
 
 LACON is a Python library of analog layout primitives for the SKY130 PDK. Each primitive writes Magic Tcl that paints its own devices, and an xschem symbol and an ngspice testbench are kept beside it. Every transistor is drawn at a finger size that the kit characterised, one instance per finger, so a sizing between bins can't reach the layout.
 
-The first release is meant to prove the library on a two-stage Miller op-amp at 1.2 V, sized by code and laid out from the primitives alone. What exists today is the differential pair (interdigitated and common-centroid, with dummies), the guard ring, the pair test cells with their testbenches, the binning, ring and Pelgrom checks, and the op-amp's sizing: gm/ID tables of every characterised point, a hand pass that writes the design record `designs/miller_ota/design.toml`, the op-amp's schematic and its benches. The op-amp's layout is not built yet. Everything that is not built or not met stands as a row in `signoff/pending`.
+The first release is meant to prove the library on a two-stage Miller op-amp at 1.2 V, sized by code and laid out from the primitives alone. What exists today is the differential pair (interdigitated and common-centroid, with dummies), the guard ring, the pair test cells with their testbenches, the binning, ring and Pelgrom checks, and the op-amp's sizing: gm/ID tables of every characterised point, a hand pass that writes the design record `designs/miller_ota/design.toml`, the op-amp's schematic and its benches. `signoff/miller_ota.toml` holds the op-amp's schematic to every locked row over the 30 conditions and 40 mismatch samples, and its datasheet is `doc/miller_ota.rst`. The op-amp's layout is not built yet. Everything that is not built or not met stands as a row in `signoff/pending`.
 
 ## Tools
 
@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the two benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views over the committed ones in `xschem/`, which the sign-off compares. `make test` runs the unit tests and prints the listed misses (tests marked as expected failures). Note that the tests read the kit, and some of them call Magic, xschem and ngspice. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition. It is not part of CI.
+`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the three benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views and op-amp decks over the committed ones in `xschem/` and `benches/`, which the sign-off compares. `make datasheet` writes `doc/miller_ota.rst` and its Bode plot from the last sign-off run of the op-amp. `make test` runs the unit tests and prints the listed misses (tests marked as expected failures). Note that the tests read the kit, and some of them call Magic, xschem and ngspice. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition. It is not part of CI.
 
 We build the gm/ID tables with our own ngspice sweep rather than pygmid, because every table must belong to exactly one characterised point, at the kit's own corner sections, with a body-bias axis.
 
