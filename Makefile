@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views signoff pelgrom test sizing datasheet clean
+.PHONY: all build views signoff pelgrom test sizing search-record datasheet clean
 .NOTPARALLEL:
 
 all: build signoff pelgrom
@@ -37,7 +37,11 @@ datasheet:
 sizing:
 	python3 -m lacon tables
 	python3 -m lacon hand
-	python3 -m lacon corners designs/miller_ota/design.toml --passives
+	python3 -m lacon corners designs/miller_ota/hand.toml --passives
+
+# the search against its random baseline over 10 seeds; not part of CI
+search-record:
+	python3 -m lacon search --record --budget 400 --workers 4
 
 clean:
 	rm -rf build

@@ -43,7 +43,7 @@ First review
      - With the Rz strip open the node between Rz and Cc has no DC path. ngspice stops on a singular matrix after gmin and source stepping fail, and a void run is no catch, so only the LVS half of the fault would be delivered.
      - serious
      - The op-amp's configuration sets ``rshunt=1e12`` in its spice options. In a schematic check the opened design gave a phase margin of -27 deg and the clean gain moved by 0.0003 dB. The clean figures are compared with and without it.
-     - ``signoff/miller_ota.toml`` sets the option. With and without it, ``signoff sim`` at tt, 27 C, 1.2 V and at fs, 125 C, 1.1 V gave the same gain, UGBW and phase margin to five digits, and offsets 0.1 uV apart (``doc/miller_ota.rst``). The fault itself needs the layout (listed in ``signoff/pending`` as ``unbuilt:fault:rz_open_phase_margin`` and ``unbuilt:fault:rz_open_lvs``).
+     - ``signoff/miller_ota.toml`` sets the option. With and without it, ``signoff sim`` at tt, 27 C, 1.2 V gave the same gain, UGBW and phase margin to five digits, and offsets about 1 uV apart (``doc/miller_ota.rst``). The fault itself needs the layout (listed in ``signoff/pending`` as ``unbuilt:fault:rz_open_phase_margin`` and ``unbuilt:fault:rz_open_lvs``).
    * - R6
      - A gate pitch below the 0.21 um poly spacing, with L of 2 to 4 um, makes neighbouring gates overlap. Magic allows touching poly, so DRC reports nothing, and the merged gate is a different device that only LVS sees.
      - serious
@@ -81,7 +81,7 @@ Second review
      - The discrete search minimises area without seeing the offset sigma or the planned margins. Halving W and L of the pair and the load keeps the inversion level but doubles the sigma to 3.0 mV against the 2.5 mV limit, and the scouting runs have no mismatch samples. A candidate is feasible at the bare limits rather than with the planned 30% margin, so a design at 55.1 deg of phase margin can win.
      - serious
      - Every candidate's cost carries the Pelgrom sigma from the device areas and gm3/gm1. A candidate is feasible only when it meets each row with the planned margin.
-     - Not built yet (listed in ``signoff/pending`` as ``unbuilt:sizing:discrete_search``, with the rule in its reason).
+     - ``lacon/search.py`` costs every candidate against the plan's targets, with the Pelgrom sigma from the device areas, the design coefficients and the simulated gm3/gm1, and counts a candidate feasible only when it meets every target. ``tests/test_search.py`` holds a candidate at a limit but inside the margin infeasible. The chosen design held every row at the 30 conditions and over 40 samples (``doc/search_record.rst``).
    * - S2
      - Nothing ties the bias current in the sign-off decks to the current that the search chose. With 2 uA in the decks and 1.5 uA recorded by the search, sign-off measures a UGBW of 1.2 MHz for a design that gives about 0.9 MHz at its recorded current.
      - serious

@@ -6,8 +6,9 @@ at a 1.2 V supply. An NMOS pair (M1, M2) drives a PMOS mirror load (M3, M4),
 and a PMOS common-source stage (M6) with an NMOS sink (M7) forms the output.
 The tail (M5) and the sink mirror the diode M8, which takes the reference
 current at ``ib``. Rz (xhigh_po) and Cc (MIM units) run from ``out1`` to
-``out``. The sizes come from ``designs/miller_ota/design.toml``, which the hand
-pass wrote (see the sizing notes). The layout is not built yet, so every figure
+``out``. The sizes come from ``designs/miller_ota/design.toml``, which the
+discrete search wrote, starting from the hand pass's design (see the sizing
+notes and the search record). The layout is not built yet, so every figure
 below is of the schematic.
 
 Ports
@@ -58,25 +59,25 @@ the schematic.
    * - load
      - pfet_01v8_lvt
      - 5 x 4
-     - 4
+     - 3
    * - tail
      - nfet_01v8_lvt
-     - 3 x 4
+     - 1 x 2
      - 2
    * - bias
      - nfet_01v8_lvt
-     - 3 x 4
+     - 1 x 2
      - 1
    * - cs
      - pfet_01v8_lvt
-     - 5 x 2
-     - 16
+     - 5 x 1.5
+     - 8
    * - sink
      - nfet_01v8_lvt
-     - 3 x 4
-     - 8
+     - 1 x 2
+     - 7
 
-Cc is 9 MIM units of 10 um (1.85 pF nominal), and
+Cc is 7 MIM units of 10 um (1.44 pF nominal), and
 Rz is 9.5 squares of the 1.41 um xhigh_po strip.
 
 Specification
@@ -99,33 +100,33 @@ names its first condition as the worst; its range is the one to read.
      - Status
    * - DC open-loop gain
      - at least 60 dB
-     - 63.365 dB
+     - 61.013 dB
      - fs cload=2e-12 temp=125 vcm=0.7 vdd=1.1
-     - 63.365 to 76.776
+     - 61.013 to 73.795
      - met on the schematic
    * - Unity-gain bandwidth into 2 pF
      - at least 1 MHz
-     - 1.3156 MHz
+     - 1.5937 MHz
      - fs cload=2e-12 temp=125 vcm=0.7 vdd=1.1
-     - 1.3156 to 1.966
+     - 1.5937 to 2.3635
      - met on the schematic
    * - Phase margin into 2 pF
      - at least 55 deg
-     - 68.428 deg
+     - 63.08 deg
      - fs cload=2e-12 temp=125 vcm=0.7 vdd=1.2
-     - 68.428 to 80.191
+     - 63.08 to 74.477
      - met on the schematic
    * - Supply current, bias reference included
      - at most 20 uA
-     - 11.122 uA
+     - 10.101 uA
      - sf cload=2e-12 temp=125 vcm=0.7 vdd=1.2
-     - 10.964 to 11.122
+     - 9.8401 to 10.101
      - met on the schematic
    * - Input offset, sigma of 40 mismatch samples
      - at most 2.5 mV
-     - 1.5452 mV
+     - 1.631 mV
      - tt cload=2e-12 vcm=0.7, sigma of 40 samples
-     - 1.5452 to 1.5452
+     - 1.631 to 1.631
      - met on the schematic
    * - Layout bounding box
      - at most 10000 um2
@@ -135,27 +136,27 @@ names its first condition as the worst; its range is the one to read.
      - not measured
    * - Input noise density at 1 kHz
      - no limit
-     - 70.655 nV/rtHz
+     - 71.703 nV/rtHz
      - tt cload=2e-12 temp=-40 vcm=0.7 vdd=1.1
-     - 69.536 to 98.573
+     - 70.396 to 99.755
      - measured on the schematic (stretch)
    * - Common-mode rejection at DC
      - no limit
-     - 75.596 dB
+     - 73.06 dB
      - tt cload=2e-12 temp=-40 vcm=0.7 vdd=1.1
-     - 65.954 to 90.952
+     - 49.964 to 91.421
      - measured on the schematic (stretch)
    * - Supply rejection at 1 kHz
      - no limit
-     - 65.698 dB
+     - 66.687 dB
      - tt cload=2e-12 temp=-40 vcm=0.7 vdd=1.1
-     - 61.65 to 65.823
+     - 46.778 to 67.465
      - measured on the schematic (stretch)
    * - Least VDS - VDSAT over every transistor
      - at least 50 mV
-     - 61.782 mV
+     - 50.049 mV
      - fs cload=2e-12 temp=-40 vcm=0.7 vdd=1.1
-     - 61.782 to 146.1
+     - 50.049 to 130.67
      - met on the schematic (stretch)
 
 .. image:: miller_ota_bode.png
@@ -177,17 +178,17 @@ gave these with and without it.
      - With rshunt
      - Without
    * - gain_db
-     - 76.672
-     - 76.672
+     - 73.711
+     - 73.711
    * - ugbw_mhz
-     - 1.6585
-     - 1.6585
+     - 2.0009
+     - 2.0009
    * - pm_deg
-     - 73.104
-     - 73.104
+     - 67.488
+     - 67.488
    * - idd_ua
-     - 11.056
-     - 11.056
+     - 9.9864
+     - 9.9863
    * - offset_mv
-     - 0.020193
-     - 0.020088
+     - -4.8976e-05
+     - -0.0012038

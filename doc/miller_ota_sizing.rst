@@ -5,8 +5,9 @@ The op-amp is sized in code, before any layout. ``python3 -m lacon tables``
 sweeps every characterised point of nfet_01v8_lvt and pfet_01v8_lvt (57
 points) at the five process corners and -40, 27 and 125 C, and
 ``python3 -m lacon hand`` applies the design equations below to those tables.
-It writes ``designs/miller_ota/design.toml``, which is the one source of sizes
-and of the reference current. ``make sizing`` runs both and then measures the
+It writes ``designs/miller_ota/hand.toml``, the start of the discrete search,
+whose choice ``designs/miller_ota/design.toml`` is the one source of sizes and
+of the reference current. ``make sizing`` runs both and then measures the
 record with the ``ac`` bench at every condition of the locked rows. None of
 this is run in CI.
 
@@ -196,3 +197,18 @@ sits 20 mV above its planned headroom. The crossings of the passives with the
 transistor corners are all inside the rows on the schematic. The offset sigma
 over 40 mismatch samples is the sign-off's to measure, and is given in the
 op-amp datasheet.
+
+The committed design
+--------------------
+
+``python3 -m lacon search --budget 400 --seed 3 --out designs/miller_ota/design.toml``
+moved the hand design over the grid and chose a smaller one: the load at 3
+fingers a side, tail, bias and sink at nfet_01v8_lvt W 1, L 2 (2, 1 and 7
+fingers), M6 at W 5, L 1.5 (8 fingers), Cc of 7 units (1.44 pF) and the same
+Rz and ``ib``. Its estimated cell is 2390 um2 against 3910 um2 of the hand
+design, and it draws 10.1 uA at most. That run and ``lacon corners`` on the
+record gave, over the 30 conditions, 61.0 dB of DC gain (fs, 125 C, 1.1 V),
+1.59 MHz of UGBW (same), 63.1 deg of phase margin (fs, 125 C, 1.2 V), and
+57.0 deg with res and cap low. Its saturation margin is 50.0 mV at fs, -40 C,
+1.1 V, just at the stretch row, because the search's cost does not hold it.
+The search record compares the search with a random baseline.

@@ -146,8 +146,9 @@ at a 1.2 V supply. An NMOS pair (M1, M2) drives a PMOS mirror load (M3, M4),
 and a PMOS common-source stage (M6) with an NMOS sink (M7) forms the output.
 The tail (M5) and the sink mirror the diode M8, which takes the reference
 current at ``ib``. Rz (xhigh_po) and Cc (MIM units) run from ``out1`` to
-``out``. The sizes come from ``designs/miller_ota/design.toml``, which the hand
-pass wrote (see the sizing notes). The layout is not built yet, so every figure
+``out``. The sizes come from ``designs/miller_ota/design.toml``, which the
+discrete search wrote, starting from the hand pass's design (see the sizing
+notes and the search record). The layout is not built yet, so every figure
 below is of the schematic.
 
 Ports

@@ -3,7 +3,7 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
@@ -11,7 +11,7 @@ from lacon import bins, tables
 from lacon.design import Capacitor, Design, Group, Resistor
 
 LIMITS = Path("signoff/miller_ota.limits.toml")
-RECORD = Path("designs/miller_ota/design.toml")
+RECORD = Path("designs/miller_ota/hand.toml")
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 VCM = 0.7
@@ -420,7 +420,8 @@ def main(argv=None):
         print(f"lacon hand: {error}", file=sys.stderr)
         return 1
     report(design, estimates, missed, given_way)
-    design = Design(**{**design.__dict__, "note": "written by `python3 -m lacon hand` from the gm/ID tables"})
+    design = replace(design, note="written by `python3 -m lacon hand` from the gm/ID tables; "
+                                  "the start of the search, whose choice is design.toml")
     design.save(args.out)
     print(f"wrote {args.out}")
     return 0

@@ -24,6 +24,7 @@ SEED = 1
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b|simulation interrupted|\bfailed!", re.IGNORECASE | re.MULTILINE)
 REFERENCE = re.compile(r"(?im)^(iref\s+vdd\s+ib\s+)(\S+)")
+SWITCH = re.compile(r"(?i)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$")
 NOMINAL = {"parameters_res_nom": "parameters_res_{}", "parameters_cap_nom": "parameters_cap_{}",
            "res_typical__cap_typical": "res_{0}__cap_{0}"}
 
@@ -83,13 +84,29 @@ def deck_lines(design, deck=DECK):
     return text.splitlines()[1:]
 
 
-def write_run(design, corner, temp, vdd, res_cap, run_dir, deck=DECK):
+def mismatch_models(lines, seed):
+    """The section's lines with the mismatch switch on, as the sign-off draws one sample a seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise MeasureError(f"a mismatch seed must be a whole number of at least 1, not {seed!r}")
+    switch = [index for index, line in enumerate(lines) if SWITCH.match(line)]
+    if len(switch) != 1:
+        raise MeasureError(f"the model section needs exactly one MC_MM_SWITCH=0 line, found {len(switch)}")
+    lines = list(lines)
+    lines[switch[0]] = ".param MC_MM_SWITCH=1"
+    return lines
+
+
+def write_run(design, corner, temp, vdd, res_cap, run_dir, deck=DECK, seed=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for stale in ("run.sp", "run.log", "cells.spice", "post.log", "oppoint.txt"):
         (run_dir / stale).unlink(missing_ok=True)
     title = f"* run at {corner}, {vdd:g} V, {temp:g} C" + (f", res and cap {res_cap}" if res_cap else "")
-    lines = [title, *models(corner, res_cap), f".option seed={SEED}", f".temp {temp:g}",
+    section = models(corner, res_cap)
+    if seed is not None:
+        section = mismatch_models(section, seed)
+        title += f", mismatch seed {seed}"
+    lines = [title, *section, f".option seed={SEED if seed is None else seed}", f".temp {temp:g}",
              f".param vdd={vdd:g} cload={CLOAD:g} vcm={VCM:g}", ".include cells.spice",
              *deck_lines(design, deck)]
     (run_dir / "cells.spice").write_text("* The cells of bench ac\n" + netlist.subcircuit(design))
@@ -165,8 +182,9 @@ def new_run_dir(corner, temp, vdd, res_cap=None):
     return Path(tempfile.mkdtemp(prefix=f"{corner}_{temp:g}_{vdd:g}_{res_cap or 'nom'}_", dir=parent))
 
 
-def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, post=POST):
-    """Figures of `design` (a record or its path) at one corner, temperature and supply."""
+def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, post=POST, seed=None):
+    """Figures of `design` (a record or its path) at one corner, temperature and supply,
+    and with a seed one mismatch sample of that section."""
     if not isinstance(design, records.Design):
         try:
             design = records.load(design)
@@ -181,7 +199,7 @@ def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, po
         run_dir = new_run_dir(corner, temp, vdd, res_cap)
 
     try:
-        write_run(design, corner, temp, vdd, res_cap, run_dir, deck)
+        write_run(design, corner, temp, vdd, res_cap, run_dir, deck, seed)
     except (OSError, kit.KitError) as error:
         raise MeasureError(f"cannot write the run folder {run_dir}: {error}") from None
     found = figures(run_ngspice(run_dir))

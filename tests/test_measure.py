@@ -265,3 +265,26 @@ def test_command_notes_a_deck_written_for_another_reference(monkeypatch, tmp_pat
     assert measure.main([str(record), "--at", "tt,27,1.2", "--run-dir", str(tmp_path)]) == 0
     note = f"* benches/ac.sp has iref {written}, this run took the record's {other:g}u"
     assert note in capsys.readouterr().out
+
+
+# MISMATCH SAMPLES
+def test_seed_draws_one_mismatch_sample(typical, tmp_path):
+    design = records.load(RECORD)
+    nominal = (measure.write_run(design, "tt", 27, 1.2, None, tmp_path / "nominal") / "run.sp").read_text()
+    sampled = (measure.write_run(design, "tt", 27, 1.2, None, tmp_path / "sampled", seed=7) / "run.sp").read_text()
+    assert ".param MC_MM_SWITCH=0\n" in nominal and ".option seed=1\n" in nominal
+    assert ".param MC_MM_SWITCH=1\n" in sampled and ".option seed=7\n" in sampled
+    assert "MC_MM_SWITCH=0" not in sampled
+    assert [a for a, b in zip(nominal.splitlines(), sampled.splitlines()) if a != b][1:] == [
+        ".param MC_MM_SWITCH=0", ".option seed=1"]
+
+    for seed in (0, -1, True, "3", 2.0):
+        with pytest.raises(measure.MeasureError, match="seed"):
+            measure.measure(RECORD, "tt", 27, 1.2, run_dir=tmp_path / "bad", seed=seed)
+
+    first = measure.measure(RECORD, "tt", 27, 1.2, run_dir=tmp_path / "one", seed=3)
+    again = measure.measure(RECORD, "tt", 27, 1.2, run_dir=tmp_path / "two", seed=3)
+    other = measure.measure(RECORD, "tt", 27, 1.2, run_dir=tmp_path / "three", seed=4)
+    assert first == again
+    assert first["offset_mv"] != other["offset_mv"]
+    assert first["offset_mv"] != typical[0]["offset_mv"]

@@ -6,7 +6,8 @@ import pytest
 from lacon import bins, corners, design, hand, measure, tables
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / "designs" / "miller_ota" / "design.toml"
+RECORD = ROOT / "designs" / "miller_ota" / "hand.toml"
+COMMITTED = ROOT / "designs" / "miller_ota" / "design.toml"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -21,10 +22,11 @@ def typical_tables(tmp_path_factory):
     return folder
 
 
-# THE RECORD
-def test_record_is_the_hand_pass_output_and_binned():
-    record = design.load(RECORD)
-    assert RECORD.read_text().splitlines()[0].startswith("# written by `python3 -m lacon hand`")
+# THE RECORDS
+@pytest.mark.parametrize("path, writer", [(RECORD, "hand"), (COMMITTED, "search")])
+def test_records_name_their_writer_and_are_binned(path, writer):
+    record = design.load(path)
+    assert path.read_text().splitlines()[0].startswith(f"# written by `python3 -m lacon {writer}")
     for group in record.groups().values():
         assert bins.is_binned(group.model, group.w, group.l)
 

@@ -2,7 +2,7 @@
 
 LACON is a Python library of analog layout primitives for the SKY130 PDK. Each primitive writes Magic Tcl that paints its own devices, and an xschem symbol and an ngspice testbench are kept beside it. Every transistor is drawn at a finger size that the kit characterised, one instance per finger, so a sizing between bins can't reach the layout.
 
-The first release is meant to prove the library on a two-stage Miller op-amp at 1.2 V, sized by code and laid out from the primitives alone. What exists today is the differential pair (interdigitated and common-centroid, with dummies), the guard ring, the pair test cells with their testbenches, the binning, ring and Pelgrom checks, and the op-amp's sizing: gm/ID tables of every characterised point, a hand pass that writes the design record `designs/miller_ota/design.toml`, the op-amp's schematic and its benches. `signoff/miller_ota.toml` holds the op-amp's schematic to every locked row over the 30 conditions and 40 mismatch samples, and its datasheet is `doc/miller_ota.rst`. The op-amp's layout is not built yet. Everything that is not built or not met stands as a row in `signoff/pending`.
+The first release is meant to prove the library on a two-stage Miller op-amp at 1.2 V, sized by code and laid out from the primitives alone. What exists today is the differential pair (interdigitated and common-centroid, with dummies), the guard ring, the pair test cells with their testbenches, the binning, ring and Pelgrom checks, and the op-amp's sizing: gm/ID tables of every characterised point, a hand pass, a discrete search that writes the design record `designs/miller_ota/design.toml`, the op-amp's schematic and its benches. `signoff/miller_ota.toml` holds the op-amp's schematic to every locked row over the 30 conditions and 40 mismatch samples, and its datasheet is `doc/miller_ota.rst`. The op-amp's layout is not built yet. Everything that is not built or not met stands as a row in `signoff/pending`.
 
 ## Tools
 
@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the three benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views and op-amp decks over the committed ones in `xschem/` and `benches/`, which the sign-off compares. `make datasheet` writes `doc/miller_ota.rst` and its Bode plot from the last sign-off run of the op-amp. `make test` runs the unit tests and prints the listed misses (tests marked as expected failures). Note that the tests read the kit, and some of them call Magic, xschem and ngspice. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition. It is not part of CI.
+`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the three benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views and op-amp decks over the committed ones in `xschem/` and `benches/`, which the sign-off compares. `make datasheet` writes `doc/miller_ota.rst` and its Bode plot from the last sign-off run of the op-amp. `make test` runs the unit tests and prints the listed misses (tests marked as expected failures). Note that the tests read the kit, and some of them call Magic, xschem and ngspice. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition, and `make search-record` runs the search against its random baseline and writes `doc/search_record.rst`. Neither is part of CI.
 
 We build the gm/ID tables with our own ngspice sweep rather than pygmid, because every table must belong to exactly one characterised point, at the kit's own corner sections, with a body-bias axis.
 
@@ -39,7 +39,8 @@ CI runs `.ci/run`, which installs the project, builds it, runs `make test` and t
 | `python3 -m lacon check bins NETLIST...` | fails on any MOS device whose (W, L) is not a characterised point of its model, on an xhigh_po resistor off the kit's widths, on a MIM unit outside the kit's range, on `m`, `mult` or `nf` other than 1, on an unknown model or `.option scale`, on an include it cannot follow, and on a netlist it cannot read |
 | `python3 -m lacon check rings GDS` | fails unless every differential pair in the layout (found by its devices, whatever its cell is named) lies inside a closed tap ring that is contacted and strapped on metal1 and ties the pair's body, and on a missing or unreadable file |
 | `python3 -m lacon tables` | writes the gm/ID tables of every characterised point at every corner and temperature into `build/tables/` (about a minute on 4 workers) |
-| `python3 -m lacon hand` | runs the hand pass on the tables and writes `designs/miller_ota/design.toml` |
+| `python3 -m lacon hand` | runs the hand pass on the tables and writes `designs/miller_ota/hand.toml`, the start of the search |
+| `python3 -m lacon search --budget N --seed S [--random] [--out PATH]` | moves the design over the characterised grid from the hand pass's record, measuring each candidate with the `ac` bench at the scouting conditions, and verifies its choice at the 30 conditions and over 40 mismatch samples (`--record` runs it against the random baseline over 10 seeds) |
 | `python3 -m lacon netlist DESIGN` | writes the op-amp's subcircuit from a design record, one instance a finger |
 | `python3 -m lacon measure DESIGN --at CORNER,TEMP,VDD[,RES_CAP]` | runs `benches/ac.sp` on the record's netlist with the kit's models and prints its figures |
 | `python3 -m lacon corners DESIGN [--passives]` | runs the same bench at every condition of the locked rows (with `--passives` also with res and cap low and high), prints the worst of each row and the hand figures beside the simulated ones |
