@@ -58,7 +58,7 @@ First review
      - The first CI budget gave 36 minutes on 8 cores, most of it parallel simulation. That is about 126 minutes on 2 cores against the 60-minute limit, and the gm/ID sweeps (one process a point) were left out.
      - serious on 2 cores
      - The budget is runs times the measured 3.2 CPU-seconds a run, about 35 CPU-minutes. The gm/ID tables and the search are not run in CI, and the sweeps are batched as one deck per corner and temperature.
-     - One whole ``.ci/run`` on a fresh clone restricted to 2 cores took 120 s with the op-amp's schematic sign-off (``doc/ci_time.rst``). The gm/ID tables and the search are not run in CI.
+     - One whole ``.ci/run`` on a fresh clone restricted to 2 cores took 129 s with the op-amp's schematic sign-off (``doc/ci_time.rst``). The gm/ID tables and the search are not run in CI.
    * - R9
      - The sigma of 40 samples has a relative error of 11%, so an exact hand value fails a 20% comparison for about one set of fixed seeds in thirteen, and about one in seven with a 7% bias in the hand value.
      - minor
