@@ -168,12 +168,16 @@ def figures(text, wanted=()):
         if name in found:
             raise MeasureError(f"{name} is printed twice")
         found[name] = number
+    require(found, wanted)
+    return found
+
+
+def require(found, wanted, where=""):
     for name in wanted:
         if name not in found:
-            raise MeasureError(f"no figure {name}")
+            raise MeasureError(f"no figure {name}{where}")
         if not math.isfinite(found[name]):
-            raise MeasureError(f"{name} is not a finite number")
-    return found
+            raise MeasureError(f"{name} is not a finite number{where}")
 
 
 def new_run_dir(corner, temp, vdd, res_cap=None):
@@ -207,11 +211,7 @@ def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, po
         if name in found:
             raise MeasureError(f"{name} is printed by both the deck and the post script")
         found[name] = value
-    for name in FIGURES:
-        if name not in found:
-            raise MeasureError(f"no figure {name} in {run_dir}")
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{name} is not a finite number in {run_dir}")
+    require(found, FIGURES, f" in {run_dir}")
     return {name: found[name] for name in FIGURES}
 
 
