@@ -5,7 +5,6 @@ import csv
 import datetime
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from lacon import corners  # noqa: E402
 from lacon import design as records  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "miller_ota"
@@ -83,17 +83,6 @@ def plot(curves, path):
     plt.close(figure)
 
 
-def simulate(config):
-    """The ac bench's figures at tt, 27 C, 1.2 V on the schematic, as `signoff sim` prints them."""
-    run = subprocess.run(["signoff", "sim", config, "ac", "--schematic", "--corner", "tt", "--at", "temp=27",
-                          "--at", "vdd=1.2", "--samples", "0"], cwd=ROOT, capture_output=True, text=True,
-                         timeout=600)
-    lines = [line for line in run.stdout.splitlines() if line.startswith("ac tt ")]
-    if run.returncode != 0 or len(lines) != 1:
-        raise DatasheetError(f"signoff sim {config} failed: {run.stdout[-400:]} {run.stderr[-400:]}")
-    return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", lines[0].split(":", 1)[1])}
-
-
 def without_shunt():
     text = (ROOT / CONFIG).read_text()
     start, end = text.index("[spice]"), text.index("# BENCHES")
@@ -126,7 +115,7 @@ def write(out_rst, out_png, date):
     worst_label = " ".join(p for p in worst_pm.split() if not p.startswith(("cload", "vcm")))
     plot({"tt temp=27 vdd=1.2": bode(TYPICAL), f"least phase margin, {worst_label}": bode(worst_pm)}, out_png)
 
-    shunt, bare = simulate(CONFIG), simulate(without_shunt())
+    shunt, bare = (corners.signoff_sim(config, "tt", 27, 1.2, ROOT) for config in (CONFIG, without_shunt()))
 
     spec_rows = [[r[0], f"{r[1]} {r[3]}" if r[1] != "no limit" else r[1],
                   f"{r[2]} {r[3]}" if r[2] else "none", r[4] or "none",
@@ -203,7 +192,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.out, args.plot, args.date)
-    except (DatasheetError, records.DesignError, OSError, ValueError) as error:
+    except (DatasheetError, corners.CornerError, records.DesignError, OSError, ValueError) as error:
         print(f"write_datasheet: {error}", file=sys.stderr)
         return 1
     return 0

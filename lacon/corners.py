@@ -1,6 +1,9 @@
 """The ac bench of a design record over every condition of the locked rows, and the hand figures beside it."""
 import argparse
 import os
+import re
+import shutil
+import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -37,11 +40,6 @@ def conditions(path=LIMITS):
     return [(corner, temp, vdd) for corner, temp, vdd in product(corners, temps, vdds)]
 
 
-def limits(path=LIMITS):
-    data = tomllib.loads(Path(path).read_text())
-    return {r["name"]: r for r in data.get("spec", [])}
-
-
 def _one(job):
     record, corner, temp, vdd, res_cap = job
     try:
@@ -73,19 +71,6 @@ def worst(results, rows, bounds):
     return out
 
 
-def simulated_gm1(run_dir):
-    """gm of the inp side of the pair (M2, every finger) from the bench's operating point."""
-    sys.path.insert(0, str(measure.ROOT / "benches"))
-    import sat_margin
-
-    text = (Path(run_dir) / "oppoint.txt").read_text(errors="replace")
-    points = sat_margin.read_show(text, keys=("gm",))
-    side = [point["gm"] for name, point in points.items() if name.startswith("m.xdut.xpma")]
-    if not side:
-        raise CornerError(f"no pair device m.xdut.xpma* in {run_dir}/oppoint.txt")
-    return sum(side)
-
-
 def hand_against_simulation(record, folder="build/tables", run_dir=None):
     """(figure, hand, simulated) at tt, 27 C, 1.2 V for gm1, the UGBW and the phase margin."""
     design = records.load(record) if not isinstance(record, records.Design) else record
@@ -93,9 +78,23 @@ def hand_against_simulation(record, folder="build/tables", run_dir=None):
     condition = hand.TYPICAL
     run_dir = run_dir or measure.new_run_dir(condition.corner, condition.temp, condition.vdd)
     simulated = measure.measure(design, condition.corner, condition.temp, condition.vdd, run_dir=run_dir)
-    return [("gm1_us", estimate["gm1_us"], simulated_gm1(run_dir) * 1e6),
+    return [("gm1_us", estimate["gm1_us"], measure.transconductances(run_dir, design)["gm1_us"]),
             ("ugbw_mhz", estimate["ugbw_mhz"], simulated["ugbw_mhz"]),
             ("pm_deg", estimate["pm_deg"], simulated["pm_deg"])]
+
+
+def signoff_sim(config, corner, temp, vdd, root=measure.ROOT):
+    """The ac bench's figures on the schematic at one condition, as `signoff sim` prints them."""
+    if shutil.which("signoff") is None:
+        raise CornerError("signoff is not on PATH")
+    run = subprocess.run(["signoff", "sim", config, "ac", "--schematic", "--corner", corner,
+                          "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--samples", "0"],
+                         cwd=root, capture_output=True, text=True, timeout=600)
+    lines = [line for line in run.stdout.splitlines() if line.startswith(f"ac {corner} ")]
+    if run.returncode != 0 or len(lines) != 1:
+        raise CornerError(f"signoff sim {config} at {corner} {temp} C {vdd} V failed: "
+                          f"{run.stdout[-400:]} {run.stderr[-400:]}")
+    return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", lines[0].split(":", 1)[1])}
 
 
 def label(job):
@@ -112,12 +111,12 @@ def main(argv=None):
                         help="also every condition with res and cap low and high")
     args = parser.parse_args(argv)
     try:
-        bounds = limits()
+        bounds = hand.limits(LIMITS)
         jobs = [(*c, None) for c in conditions()]
         if args.passives:
             jobs += [(*c, rc) for c in conditions() for rc in measure.RES_CAP]
         results = run(args.design, jobs, args.workers)
-    except (CornerError, records.DesignError, OSError) as error:
+    except (CornerError, records.DesignError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"lacon corners: {error}", file=sys.stderr)
         return 1
 

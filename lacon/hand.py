@@ -268,8 +268,17 @@ def offset_of(design, typical):
                            bins.avt_design_mv_um(load.model, load.w, load.l), load.gate_area, gm3_over_gm1)
 
 
-def violations(design, estimates, given_way=()):
-    """Normalised shortfall against each target and limit rule; empty when the design holds."""
+def floors(rows):
+    """The specification's own bound of each row that a target stands above."""
+    return {"gain": rows["dc_gain"]["min"], "ugbw": rows["ugbw"]["min"],
+            "phase_margin": rows["phase_margin"]["min"], "current": rows["supply_current"]["max"],
+            "offset": rows["offset_sigma"]["max"], "area": rows["area"]["max"]}
+
+
+def violations(design, estimates, given_way=(), floor=None):
+    """Normalised shortfall against each target and limit rule; empty when the design holds.
+    A target that gave way falls back to the specification's limit."""
+    floor = floor or floors(limits())
     out = {}
 
     def short(name, value, bound, larger=True):
@@ -280,18 +289,19 @@ def violations(design, estimates, given_way=()):
     for result in estimates:
         f, c = result.figures, result.condition
         hot_fast = c.hot and c.corner in ("fs", "ff")
-        gain_target = 60.0 if "gain" in given_way else TARGETS["gain_db_hot" if hot_fast else "gain_db"]
+        gain_target = floor["gain"] if "gain" in given_way else TARGETS["gain_db_hot" if hot_fast else "gain_db"]
         short("gain", f["gain_db"], gain_target)
-        short("ugbw", f["ugbw_mhz"], 1.0 if "ugbw" in given_way else TARGETS["ugbw_mhz"])
+        short("ugbw", f["ugbw_mhz"], floor["ugbw"] if "ugbw" in given_way else TARGETS["ugbw_mhz"])
         pm_target = TARGETS["pm_deg_low"] if c.res_cap == "low" else TARGETS["pm_deg"]
-        short("phase_margin", f["pm_deg"], 55.0 if "phase_margin" in given_way else pm_target)
-        short("current", f["idd_ua"], 20.0 if "current" in given_way else TARGETS["idd_ua"], larger=False)
+        short("phase_margin", f["pm_deg"], floor["phase_margin"] if "phase_margin" in given_way else pm_target)
+        short("current", f["idd_ua"], floor["current"] if "current" in given_way else TARGETS["idd_ua"],
+              larger=False)
         for rule, margin in result.margins.items():
             if margin < 0:
                 out[rule] = max(out.get(rule, 0), -margin if rule != "zero_above_half_ugbw" else 1.0)
     offset = offset_of(design, estimates[0])
-    short("offset", offset, 2.5 if "offset" in given_way else TARGETS["offset_mv"], larger=False)
-    short("area", area_estimate_um2(design), 10000.0 if "area" in given_way else TARGETS["area_um2"],
+    short("offset", offset, floor["offset"] if "offset" in given_way else TARGETS["offset_mv"], larger=False)
+    short("area", area_estimate_um2(design), floor["area"] if "area" in given_way else TARGETS["area_um2"],
           larger=False)
     return out
 
@@ -350,7 +360,8 @@ def estimate_gm1(design, condition, lookup):
     return operating_point(design, condition, lookup)["m2"]["gm"] * design.pair.fingers
 
 
-def hand_pass(folder="build/tables", ib_ua=1.0, log=print):
+def hand_pass(folder="build/tables", ib_ua=1.0, log=print, rows=None):
+    floor = floors(rows or limits())
     lookup = Lookup(folder)
     pair_options, load_options, cs_lengths, bias_options = choices()
     best = None
@@ -359,7 +370,7 @@ def hand_pass(folder="build/tables", ib_ua=1.0, log=print):
         given_way = GIVE_WAY[:given]
         for pair, load, cs_l, bias, k5, k7 in product(pair_options, load_options, cs_lengths,
                                                       bias_options, (2, 3, 4), (4, 6, 8, 10)):
-            if 1 + k5 + k7 > (20 if "current" in given_way else TARGETS["idd_ua"]) / ib_ua:
+            if 1 + k5 + k7 > (floor["current"] if "current" in given_way else TARGETS["idd_ua"]) / ib_ua:
                 continue
             cs_point = (load[0][0], cs_l)
             if not bins.is_binned("pfet_01v8_lvt", *cs_point):
@@ -372,7 +383,7 @@ def hand_pass(folder="build/tables", ib_ua=1.0, log=print):
             except tables.TableError:
                 continue
             evaluated += 1
-            missed = violations(design, estimates, given_way)
+            missed = violations(design, estimates, given_way, floor)
             key = (len(missed) > 0, sum(missed.values()), area_estimate_um2(design), estimates[0].figures["idd_ua"])
             if best is None or key < best[0]:
                 best = (key, design, estimates, missed, given_way)
@@ -414,9 +425,8 @@ def main(argv=None):
     parser.add_argument("--ib-ua", type=float, default=1.0)
     args = parser.parse_args(argv)
     try:
-        limits()
-        design, estimates, missed, given_way = hand_pass(args.tables, args.ib_ua)
-    except (HandError, tables.TableError, OSError, tomllib.TOMLDecodeError) as error:
+        design, estimates, missed, given_way = hand_pass(args.tables, args.ib_ua, rows=limits())
+    except (HandError, tables.TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"lacon hand: {error}", file=sys.stderr)
         return 1
     report(design, estimates, missed, given_way)

@@ -1,5 +1,6 @@
 """The op-amp's ac bench on the direct netlist of a design record, run as signoff runs it."""
 import argparse
+import importlib.util
 import math
 import os
 import re
@@ -213,6 +214,43 @@ def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, po
         found[name] = value
     require(found, FIGURES, f" in {run_dir}")
     return {name: found[name] for name in FIGURES}
+
+
+# OPERATING POINT
+GM = {"gm1_us": ("m.xdut.xpma", "pair"), "gm3_us": ("m.xdut.xm3_", "load"), "gm6_us": ("m.xdut.xm6_", "cs")}
+_post_module = None
+
+
+def _sat_margin():
+    global _post_module
+    if _post_module is None:
+        spec = importlib.util.spec_from_file_location("sat_margin", ROOT / "benches" / "sat_margin.py")
+        _post_module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(_post_module)
+    return _post_module
+
+
+def transconductances(run_dir, design):
+    """gm1 (the inp side of the pair), gm3 and gm6 in uS from the bench's operating point,
+    each summed over its fingers."""
+    module = _sat_margin()
+    try:
+        text = (Path(run_dir) / "oppoint.txt").read_text(errors="replace")
+        points = module.read_show(text, keys=("gm",))
+    except (OSError, module.MarginError) as error:
+        raise MeasureError(f"cannot read gm in {run_dir}: {error}") from None
+    out = {}
+    for name, (prefix, group) in GM.items():
+        values = [point["gm"] for device, point in points.items() if device.startswith(prefix)]
+        wanted = getattr(design, group).fingers
+        if len(values) != wanted:
+            raise MeasureError(f"{len(values)} devices {prefix}* in {run_dir}/oppoint.txt, "
+                               f"expected {wanted}")
+        total = sum(values) * 1e6
+        if not total > 0:
+            raise MeasureError(f"{name} is {total:g} in {run_dir}/oppoint.txt")
+        out[name] = total
+    return out
 
 
 # COMMAND

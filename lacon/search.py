@@ -1,7 +1,6 @@
 """Discrete search of the op-amp over characterised points, measured by the ac bench, and its random baseline."""
 import argparse
 import datetime
-import importlib.util
 import math
 import os
 import random
@@ -40,8 +39,7 @@ COUNTS = {"pair_fingers": range(2, 17, 2), "load_fingers": range(1, 17), "tail_f
           "bias_fingers": range(1, 5), "sink_fingers": range(1, 17), "cc_units": range(1, 41),
           "rz_halves": range(1, 41)}
 CS_FINGERS_MAX = 64
-GM = {"gm1_us": ("m.xdut.xpma", "pair"), "gm3_us": ("m.xdut.xm3_", "load"), "gm6_us": ("m.xdut.xm6_", "cs")}
-RUN_FIGURES = measure.FIGURES + tuple(GM)
+RUN_FIGURES = measure.FIGURES + tuple(measure.GM)
 MISMATCH_AT = ("tt", 27.0, 1.2)
 WAVE = 4                    # scouting runs in the first wave once a feasible best is in hand
 VERIFY_ROUNDS = 50          # verifications of one search, a guard against endless re-ranking
@@ -208,46 +206,11 @@ class Space:
 
 
 # ONE RUN
-_post_module = None
-
-
-def _sat_margin():
-    global _post_module
-    if _post_module is None:
-        spec = importlib.util.spec_from_file_location("sat_margin", ROOT / "benches" / "sat_margin.py")
-        _post_module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(_post_module)
-    return _post_module
-
-
-def transconductances(run_dir, design):
-    """gm1 (the inp side of the pair), gm3 and gm6 in uS from the bench's operating point,
-    each summed over its fingers."""
-    module = _sat_margin()
-    try:
-        text = (Path(run_dir) / "oppoint.txt").read_text(errors="replace")
-        points = module.read_show(text, keys=("gm",))
-    except (OSError, module.MarginError) as error:
-        raise measure.MeasureError(f"cannot read gm in {run_dir}: {error}") from None
-    out = {}
-    for name, (prefix, group) in GM.items():
-        values = [point["gm"] for device, point in points.items() if device.startswith(prefix)]
-        wanted = getattr(design, group).fingers
-        if len(values) != wanted:
-            raise measure.MeasureError(f"{len(values)} devices {prefix}* in {run_dir}/oppoint.txt, "
-                                       f"expected {wanted}")
-        total = sum(values) * 1e6
-        if not total > 0:
-            raise measure.MeasureError(f"{name} is {total:g} in {run_dir}/oppoint.txt")
-        out[name] = total
-    return out
-
-
 def bench(design, run, run_dir, deck, post):
     """Figures of one run of the ac bench, with gm1, gm3 and gm6 beside them."""
     corner, temp, vdd, res_cap, seed = run
     found = measure.measure(design, corner, temp, vdd, res_cap, run_dir=run_dir, deck=deck, post=post, seed=seed)
-    found.update(transconductances(run_dir, design))
+    found.update(measure.transconductances(run_dir, design))
     return found
 
 
@@ -463,7 +426,7 @@ class Search:
         self.scouting = list(SCOUTING)
         self.offset_target = hand.TARGETS["offset_mv"]
         self.conditions = [condition(*c) for c in corners.conditions(limits_path)]
-        self.limits = corners.limits(limits_path)
+        self.limits = hand.limits(limits_path)
         samples = self.limits.get("offset_sigma", {}).get("samples")
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
             raise SearchError(f"{limits_path} gives no sample count of at least 2 for offset_sigma")

@@ -122,3 +122,15 @@ def test_limits_are_read_from_the_lock(tmp_path):
     (tmp_path / "bad.toml").write_text("[[spec]\nname = ")
     with pytest.raises(Exception):
         hand.limits(tmp_path / "bad.toml")
+
+
+def test_floors_are_the_locked_limits():
+    floor = hand.floors(hand.limits())
+    assert floor == {"gain": 60, "ugbw": 1, "phase_margin": 55, "current": 20, "offset": 2.5, "area": 10000}
+
+
+def test_floors_of_a_limits_file_without_a_row_fail(tmp_path):
+    text = hand.LIMITS.read_text().replace('name = "ugbw"', 'name = "bandwidth"')
+    (tmp_path / "short.toml").write_text(text)
+    with pytest.raises(KeyError):
+        hand.floors(hand.limits(tmp_path / "short.toml"))

@@ -1,11 +1,8 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from lacon import measure
+from lacon import corners, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_ota" / "design.toml"
@@ -17,16 +14,8 @@ TOLERANCE = {"gain_db": (0.1, False), "ugbw_mhz": (0.01, True), "pm_deg": (0.5, 
 
 
 def signoff_figures(corner, temp, vdd):
-    """The ac bench's figures as `signoff sim` prints them for the schematic at one condition."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
     assert (ROOT / "build" / "spice" / "miller_ota.spice").is_file(), "run `python3 -m lacon build` first"
-    run = subprocess.run(["signoff", "sim", CONFIG, "ac", "--schematic", "--corner", corner,
-                          "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--samples", "0"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    lines = [l for l in run.stdout.splitlines() if l.startswith(f"ac {corner} ")]
-    assert len(lines) == 1, run.stdout
-    return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", lines[0].split(":", 1)[1])}
+    return corners.signoff_sim(CONFIG, corner, temp, vdd, ROOT)
 
 
 def agree(ours, theirs):
@@ -54,3 +43,8 @@ def test_agreement_catches_each_figure_just_past_its_tolerance():
             outside = dict(base, **{name: base[name] + sign * 1.1 * step})
             assert agree(inside, base) == [], (name, sign)
             assert [m[0] for m in agree(outside, base)] == [name], (name, sign)
+
+
+def test_signoff_sim_of_a_missing_configuration_fails():
+    with pytest.raises(corners.CornerError):
+        corners.signoff_sim("signoff/nokit.toml", "tt", 27, 1.2, ROOT)

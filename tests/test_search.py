@@ -240,7 +240,7 @@ def test_infeasible_rank_by_cost_in_either_order(order):
 
 # VERIFICATION
 def limits():
-    return search.corners.limits(search.LIMITS)
+    return search.hand.limits(search.LIMITS)
 
 
 def all_conditions():
@@ -482,16 +482,16 @@ def test_a_garbled_cache_entry_fails_with_a_message(tmp_path, threads):
 def test_transconductances_sum_each_group(tmp_path):
     design = start().with_group("pair", fingers=2).with_group("load", fingers=2).with_group("cs", fingers=1)
     (tmp_path / "oppoint.txt").write_text((CASES / "oppoint.txt").read_text())
-    found = search.transconductances(tmp_path, design)
+    found = measure.transconductances(tmp_path, design)
     assert found == {"gm1_us": pytest.approx(22.0), "gm3_us": pytest.approx(30.0), "gm6_us": pytest.approx(80.0)}
     with pytest.raises(measure.MeasureError, match="expected 4"):
-        search.transconductances(tmp_path, design.with_group("load", fingers=4))
+        measure.transconductances(tmp_path, design.with_group("load", fingers=4))
     (tmp_path / "oppoint.txt").write_text((CASES / "oppoint.txt").read_text().replace("1.50000e-05", "1.5.0"))
     with pytest.raises(measure.MeasureError, match="garbled gm row"):
-        search.transconductances(tmp_path, design)
+        measure.transconductances(tmp_path, design)
     (tmp_path / "oppoint.txt").unlink()
     with pytest.raises(measure.MeasureError, match="cannot read gm"):
-        search.transconductances(tmp_path, design)
+        measure.transconductances(tmp_path, design)
 
 
 def test_search_with_the_real_bench(tmp_path):

@@ -48,7 +48,7 @@ def test_hand_model_would_see_half_the_pair(typical_tables, tmp_path):
     halved = record.with_group("pair", fingers=record.pair.fingers // 2)
     by_hand = hand.estimate(halved, hand.TYPICAL, hand.Lookup(typical_tables)).figures["gm1_us"]
     simulated = measure.measure(record, "tt", 27, 1.2, run_dir=tmp_path / "run")
-    simulated_gm1 = corners.simulated_gm1(tmp_path / "run") * 1e6
+    simulated_gm1 = measure.transconductances(tmp_path / "run", record)["gm1_us"]
     assert abs(by_hand / simulated_gm1 - 1) > 0.2 or by_hand < simulated_gm1
     assert simulated["ugbw_mhz"] > 1
 
