@@ -9,7 +9,6 @@ The first release is meant to prove the library on a two-stage Miller op-amp at 
 The tools below must be on the machine. None of them is part of this repository.
 
 - Magic, netgen, xschem and ngspice on `PATH`
-- the KLayout Python module (`klayout`, installed by pip with the project)
 - the sky130A PDK under `$PDK_ROOT`
 - `signoff`, the sign-off command, on `PATH`
 
@@ -18,18 +17,19 @@ xschem needs a `$HOME/.xschem` folder, which `lacon build` creates when it is mi
 ## Building and testing
 
 ```
-python3 -m pip install -e '.[test,plot]'
 make
 make test
 ```
 
-`make` builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), and then sets the sampled offset of the three benched pairs beside their Pelgrom estimate. `make views` copies the built xschem views and op-amp decks over the committed ones in `xschem/` and `benches/`, which the sign-off compares. `make datasheet` writes `doc/miller_ota.rst` and its Bode plot from the last sign-off run of the op-amp. `make test` runs the unit tests and prints the listed misses (tests marked as expected failures). Note that the tests read the kit, and some of them call Magic, xschem and ngspice. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition, and `make search-record` runs the search against its random baseline and writes `doc/search_record.rst`. Neither is part of CI.
+The first `make` makes a virtual environment in `.venv` with `python3 -m venv`, installs the project there with its test and plot extras, builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), sets the sampled offset of the benched pairs beside their Pelgrom estimate, and runs `lacon check bins --least-l 0.35` on the built netlists. `make test` runs the unit tests in the same environment and prints the listed misses (tests marked as expected failures). It builds first when `build/` is missing, because some tests read built files. Note that the tests read the kit, and some of them call Magic, xschem and ngspice. The environment serves a Python that refuses system-wide installs (PEP 668) as well as one that allows them. Set `BASE_PYTHON` to make it from another Python.
+
+Inside the environment (`. .venv/bin/activate`) the commands below run as `python3 -m lacon ...`. `make views` copies the built xschem views and op-amp decks over the committed ones in `xschem/` and `benches/`, which the sign-off compares. `make datasheet` writes `doc/miller_ota.rst` and its Bode plot from the last sign-off run of the op-amp. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition, and `make search-record` runs the search against its random baseline and writes `doc/search_record.rst`. Neither is part of CI.
 
 We build the gm/ID tables with our own ngspice sweep rather than pygmid, because every table must belong to exactly one characterised point, at the kit's own corner sections, with a body-bias axis.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-CI runs `.ci/run`, which installs the project, builds it, runs `make test` and then `signoff run` on every configuration, and prints `signoff/pending` at the end.
+CI runs `.ci/run`, which calls the two commands above on a fresh clone and prints `signoff/pending` at the end.
 
 ## Commands
 
