@@ -4,7 +4,9 @@ The kit characterised each transistor at a set of (W, L) points per finger.  The
 are read at run time from the kit's discrete corner files, and nothing is copied
 into the project.  A point counts only when it has a parameter block in every
 corner file.  The tt files list extra `Bin` lines after their last bin that
-reuse bin numbers and carry no parameters, and those are not points.
+reuse bin numbers and carry no parameters, and those are not points.  Our
+designs use only the points with L of at least 0.35 um (`points`), while
+`lacon check bins` accepts every kit point unless `--least-l` is given.
 
 Every point carries two VT mismatch coefficients, both read from the kit.
 
@@ -40,10 +42,13 @@ current, so its sigma can sit below the estimate from either coefficient.
 The sizing uses the larger of the two, so that a design holds under either
 model set.
 """
+import ast
+import math
+import operator
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import cached_property, lru_cache
 from pathlib import Path
 
@@ -56,9 +61,11 @@ KIT_PREFIX = "sky130_fd_pr__"
 RESISTOR = "res_xhigh_po"
 CAPACITOR = "cap_mim_m3_1"
 MISMATCH_SECTION = "tt_mm"
-L_MIN_UM = 0.35      # the project draws no shorter channel
+L_MIN_UM = 0.35      # least L of our designs
 TOL_UM = 0.001       # 1 nm
 INCLUDE_DEPTH = 16
+HIERARCHY_DEPTH = 64
+EXPRESSION_LENGTH = 200
 MULTIPLIERS = ("m", "mult", "mf", "nf")
 
 # terminals of each kind of kit device on an X line, and the element letters it may take
@@ -72,6 +79,9 @@ _SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
            ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
 _TOKEN_RE = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S*)|\S+""")
 _UNDECODED_RE = re.compile("[\udc80-\udcff]")
+_EXPRESSION_RE = re.compile(r"\s*(?:((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?[a-z]*)|([a-z_]\w*)|([-+*/()]))",
+                            re.IGNORECASE)
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 # KIT FILES
@@ -167,14 +177,19 @@ def _check_model(model):
         raise ValueError(f"model {model!r} is not one of {MODELS}")
 
 
-def points(model, kit_root=None):
-    """Sorted (w_um, l_um) points of `model` with L >= 0.35 um, present in all corners."""
+def kit_points(model, kit_root=None):
+    """Sorted (w_um, l_um) points of `model` with a parameter block in all corners."""
     _check_model(model)
     common = None
     for corner in CORNERS:
         found = read_corner_file(kit_file(model, corner, kit_root))
         common = found if common is None else common & found
-    return sorted(p for p in common if p[1] >= L_MIN_UM - 1e-9)
+    return sorted(common)
+
+
+def points(model, kit_root=None):
+    """The kit points of `model` with L >= 0.35 um, the design points that sizing uses."""
+    return [p for p in kit_points(model, kit_root) if p[1] >= L_MIN_UM - 1e-9]
 
 
 def _near(w, l, pts):
@@ -182,7 +197,7 @@ def _near(w, l, pts):
 
 
 def is_binned(model, w, l, kit_root=None):
-    """True when finger (w, l) in um is within 1 nm of a characterised point."""
+    """True when finger (w, l) in um is within 1 nm of a design point."""
     return _near(w, l, points(model, kit_root))
 
 
@@ -426,6 +441,53 @@ def _number(text):
     raise ValueError(text)
 
 
+def _is_plain(text):
+    try:
+        _number(text)
+        return True
+    except ValueError:
+        return False
+
+
+def _value(text, scope):
+    """A number, or an expression of numbers and parameters in braces or quotes
+    ({w}, 'w/nf', {2*l}) with + - * / and parentheses; raises ValueError."""
+    if _is_plain(text):
+        return _number(text)
+    if len(text) < 2 or len(text) > EXPRESSION_LENGTH or text[0] + text[-1] not in ("{}", "''", '""'):
+        raise ValueError(text)
+    body, position, python = text[1:-1].strip(), 0, []
+    while position < len(body):
+        token = _EXPRESSION_RE.match(body, position)
+        if not token:
+            raise ValueError(text)
+        number, name, sign = token.groups()
+        if number:
+            python.append(repr(_number(number)))
+        elif name:
+            if scope.get(name.lower()) is None:
+                raise ValueError(text)
+            python.append(repr(scope[name.lower()]))
+        else:
+            python.append(sign)
+        position = token.end()
+    try:
+        return _arithmetic(ast.parse(" ".join(python), mode="eval").body)
+    except (SyntaxError, ZeroDivisionError, RecursionError):
+        raise ValueError(text) from None
+
+
+def _arithmetic(node):
+    if isinstance(node, ast.Constant) and isinstance(node.value, float):
+        return node.value
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+        value = _arithmetic(node.operand)
+        return -value if isinstance(node.op, ast.USub) else value
+    if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+        return _OPERATORS[type(node.op)](_arithmetic(node.left), _arithmetic(node.right))
+    raise SyntaxError("not arithmetic")
+
+
 def _strip_comment(line):
     """ngspice ends a statement at ';' or '//' anywhere, and at '$' after a blank.
     On an .include or .lib line, $NAME is an environment variable instead."""
@@ -574,7 +636,7 @@ class _Deck:
     def __init__(self, kit_root):
         self.kit_root = kit_root
         self.statements, self.problems, self.notes = [], [], []
-        self.read, self.unreadable = set(), False
+        self.read, self.finished = set(), False
 
     def add_file(self, path, text, stack, top=False):
         lines, problems = _statements(path, text, top)
@@ -621,6 +683,8 @@ class _Deck:
             self.problems.append(f"{where}: cannot read included file {file}: {exc}")
             return
         self.read.add(key)
+        if not text.strip():
+            self.notes.append(f"{where}: note: the included file {file} is empty")
         self.add_file(file, text, stack | {key})
 
     def library(self, path, where, line):
@@ -653,7 +717,11 @@ def read_deck(path, kit_root=None):
         text = _decode(Path(path).read_bytes())
     except (OSError, ValueError) as exc:
         deck.problems.append(f"{path}: cannot read netlist: {exc}")
-        deck.unreadable = True
+        deck.finished = True
+        return deck
+    if not text.strip():
+        deck.problems.append(f"{path}: the netlist is empty")
+        deck.finished = True
         return deck
     deck.read.add(Path(path).resolve())
     deck.add_file(path, text, frozenset({Path(path).resolve()}), top=True)
@@ -683,13 +751,8 @@ class _Kit:
 
     def points(self, model):
         if model not in self._points:
-            self._points[model] = points(model, self.kit_root)
+            self._points[model] = kit_points(model, self.kit_root)
         return self._points[model]
-
-
-def _length_um(text, scale):
-    """A length in um: the number, with its scale letter, times the deck's scale."""
-    return _number(text) * scale * 1e6
 
 
 def _kind(cell, kit_data):
@@ -714,45 +777,86 @@ def _known(kit_data):
     return "known: " + ", ".join(KIT_PREFIX + m for m in (*MODELS, RESISTOR, *fixed, CAPACITOR))
 
 
-def check_netlist(path, kit_root=None):
+def _named_like_a_device(name):
+    return name.startswith(KIT_PREFIX) or "fet" in name
+
+
+@dataclass
+class _Subckt:
+    name: str
+    defaults: list           # (name, expression) of the .subckt line
+    params: list = field(default_factory=list)      # .param lines inside
+    body: list = field(default_factory=list)        # indices of its element lines
+
+
+def _assignments(line):
+    """The name=value pairs of a .param or .subckt line, in order."""
+    found = []
+    for token in _TOKEN_RE.findall(re.sub(r"\s*=\s*", "=", line))[1:]:
+        key, _, value = token.partition("=")
+        if value and re.fullmatch(r"[a-z_]\w*", key, re.IGNORECASE):
+            found.append((key.lower(), value))
+    return found
+
+
+def _scope(assignments, base=None, caller=None):
+    """Parameter values: `base` and the assignments, each read in `caller` or else in
+    the values so far, and None where a value cannot be read."""
+    scope = dict(base or {})
+    for key, text in assignments:
+        try:
+            scope[key] = _value(text, scope if caller is None else caller)
+        except ValueError:
+            scope[key] = None
+    return scope
+
+
+def check_netlist(path, kit_root=None, least_l=None):
     """Problems of one SPICE netlist and the files it includes, one string each; [] when it passes.
 
-    Every X or M line is a device unless it instantiates a subcircuit defined in the
-    deck whose name does not contain `fet`, and every R or C line that names a model
-    is one too.  A MOS must sit on a characterised point, an xhigh_po resistor on a
-    kit width and a MIM unit inside the kit's range, with m, mult, mf and nf of 1
-    when given.  W and L are in units of the kit's scale, which is the only scale a
-    netlist may set.  Kit errors raise KitError.
+    Every X or M line names a kit device or a subcircuit defined in the deck, and
+    every R or C line that names a model names a kit device.  A placed subcircuit
+    is judged by the devices inside it, with the parameters of the instance.  A MOS
+    must sit on a characterised point of the kit, judged per finger (W/nf), and
+    with `least_l` (um) its L must be at least that.  An xhigh_po resistor must be
+    on a kit width and a MIM unit inside the kit's range, with m, mult, mf and nf
+    of 1 when given.  W and L are in units of the kit's scale, which is the only
+    scale a netlist may set.  Kit errors raise KitError.
     """
-    return _check(path, kit_root)[0]
+    return _check(path, kit_root, least_l)[0]
 
 
-def _check(path, kit_root=None):
+def _check(path, kit_root=None, least_l=None):
     """(problems, notes) of one netlist."""
     deck = read_deck(path, kit_root)
     problems = list(deck.problems)
-    if deck.unreadable:
+    if deck.finished:
         return problems, deck.notes
     kit_data = _Kit(kit_root)
 
     def problem(source, number, message):
         problems.append(f"{source}:{number}: {message}")
 
-    # pass 1: subcircuits and options
-    subckts, elements, depth, last = set(), [], 0, None
+    # pass 1: subcircuits, parameters and options
+    subckts, elements, top, globals_, opened, last = {}, [], [], [], [], None
     for source, number, line in deck.statements:
         words = line.split()
         word, last = words[0].lower(), (source, number)
+        inside = next((s for s in reversed(opened) if s is not None), None)
         if word == ".subckt":
             if len(words) < 2:
                 problem(source, number, "cannot parse: .subckt without a name")
+                opened.append(None)
             else:
-                subckts.add(words[1].lower())
-            depth += 1
+                opened.append(_Subckt(words[1], _assignments(line)))
+                subckts.setdefault(words[1].lower(), []).append(opened[-1])
         elif word == ".ends":
-            if depth == 0:
+            if not opened:
                 problem(source, number, "cannot parse: .ends without .subckt")
-            depth = max(depth - 1, 0)
+            else:
+                opened.pop()
+        elif word == ".param":
+            (inside.params if inside else globals_).extend(_assignments(line))
         elif word in (".option", ".options", ".opt"):
             for token in _TOKEN_RE.findall(re.sub(r"\s*=\s*", "=", line)):
                 if token.lower().startswith("scale="):
@@ -760,66 +864,174 @@ def _check(path, kit_root=None):
                     if message:
                         problem(source, number, message)
         elif not word.startswith("."):
+            (inside.body if inside else top).append(len(elements))
             elements.append((source, number, line))
-    if depth:
+    if opened:
         problem(*last, "cannot parse: .subckt without .ends")
 
-    # pass 2: element lines
-    devices = 0
-    for source, number, line in elements:
+    # pass 2: element lines, from the top level down through the subcircuits
+    walk = _Walk(elements, subckts, kit_data, least_l, _scope(globals_))
+    walk.run(top)
+    problems += [message for _, message in sorted(walk.found, key=lambda item: item[0])]
+    if not walk.devices and not problems:
+        problems.append(f"{path}: no devices found")
+    return problems, deck.notes
+
+
+class _Walk:
+    """Checks every element line, once for each set of parameters it is placed with.
+
+    The top level is walked first, then every subcircuit that no line places, with
+    its own defaults.  A problem found twice is reported once.
+    """
+
+    def __init__(self, elements, subckts, kit_data, least_l, globals_):
+        self.elements, self.subckts, self.kit = elements, subckts, kit_data
+        self.least_l, self.globals = least_l, globals_
+        self.found, self.devices, self.walked, self.entered = {}, set(), set(), set()
+        self.cells = [self._cell(line) for _, _, line in elements]
+
+    @staticmethod
+    def _cell(line):
+        try:
+            if line[0].lower() in "xm":
+                return _parse_instance(line)[2].lower()
+            if line[0].lower() in "rc":
+                return (_parse_two_terminal(line)[2] or "").lower() or None
+        except ValueError:
+            pass
+        return None
+
+    def _follows(self, cell):
+        return cell in self.subckts and _kind(cell, self.kit)[0] is None
+
+    def run(self, top):
+        self.walk(top, self.globals, None, (), ())
+        placed = {cell for (_, _, line), cell in zip(self.elements, self.cells)
+                  if line[0].lower() == "x" and cell and self._follows(cell)}
+        for name in [*(n for n in self.subckts if n not in placed), *self.subckts]:
+            if name not in self.walked:
+                for definition in self.subckts[name]:
+                    scope = _scope(definition.params, _scope(definition.defaults, self.globals))
+                    self.enter(definition, scope, (), (name,))
+
+    def enter(self, definition, scope, path, stack):
+        self.walked.add(definition.name.lower())
+        key = (id(definition), tuple(sorted(scope.items(), key=lambda item: item[0])))
+        if key in self.entered:
+            return
+        self.entered.add(key)
+        self.walk(definition.body, scope, definition, path, stack)
+
+    def walk(self, body, scope, owner, path, stack):
+        for index in body:
+            self.element(index, scope, owner, path, stack)
+
+    def holds_device(self, name, seen=()):
+        """True when a subcircuit, or one it places, has a line that names a device model."""
+        if len(seen) >= HIERARCHY_DEPTH:
+            return False
+        for definition in self.subckts.get(name, []):
+            for index in definition.body:
+                cell = self.cells[index]
+                if cell and not self._follows(cell):
+                    return True
+                if cell and cell not in seen and cell != name and self.holds_device(cell, (*seen, name)):
+                    return True
+        return False
+
+    def element(self, index, scope, owner, path, stack):
+        source, number, line = self.elements[index]
+        kit_data = self.kit
+
+        def problem(message):
+            self.found.setdefault((index, f"{source}:{number}: {message}"))
+
+        def context(texts):
+            # a value read through a parameter names the instance or defaults it came from
+            if all(_is_plain(text) for text in texts):
+                return ""
+            if path:
+                return f" (in instance {'.'.join(path)})"
+            return f" (with the defaults of {owner.name})" if owner else ""
+
         letter = line[0].lower()
         if not letter.isalpha():
-            problem(source, number, f"cannot parse: {line[:60]}")
-            continue
+            problem(f"cannot parse: {line[:60]}")
+            return
         if letter not in "xmrc":
             if len(line.split()) < 3:
-                problem(source, number, f"cannot parse: {line[:60]}")
+                problem(f"cannot parse: {line[:60]}")
             elif KIT_PREFIX in line.lower():
-                devices += 1
-                problem(source, number, f"{line.split()[0]}: unknown model for element letter {letter.upper()} "
-                                        f"({_known(kit_data)})")
-            continue
+                self.devices.add(index)
+                problem(f"{line.split()[0]}: unknown model for element letter {letter.upper()} "
+                        f"({_known(kit_data)})")
+            return
         try:
             if letter in "rc":
                 name, nodes, cell, params = _parse_two_terminal(line)
             else:
                 name, nodes, cell, params = _parse_instance(line)
         except ValueError as exc:
-            problem(source, number, f"cannot parse: {exc}: {line[:60]}")
-            continue
+            problem(f"cannot parse: {exc}: {line[:60]}")
+            return
         if cell is None:
-            continue                        # a resistor or capacitor without a model
+            return                          # a resistor or capacitor without a model
         for key in MULTIPLIERS:
             if key in params:
                 try:
-                    ok = abs(_number(params[key]) - 1) < 1e-9
+                    ok = abs(_value(params[key], scope) - 1) < 1e-9
                 except ValueError:
                     ok = False
                 if not ok:
-                    problem(source, number, f"{name}: {key}={params[key]}, must be 1")
+                    problem(f"{name}: {key}={params[key]}, must be 1{context([params[key]])}")
         kind, model = _kind(cell, kit_data)
-        if kind is None and letter == "x" and model in subckts \
-                and "fet" not in model and not model.startswith(KIT_PREFIX):
-            continue                        # an instance of a cell defined in the deck
-        devices += 1
+
+        # a subcircuit of the deck, judged by what it holds
+        local = cell.lower()
+        if kind is None and letter == "x" and local in self.subckts:
+            if _named_like_a_device(local) and not self.holds_device(local):
+                self.devices.add(index)
+                problem(f"{name}: unknown model {cell}, a subcircuit of the deck that holds no device "
+                        f"({_known(kit_data)})")
+            elif local in stack:
+                problem(f"{name}: {cell} places itself")
+            elif len(stack) >= HIERARCHY_DEPTH:
+                problem(f"{name}: subcircuits nest deeper than {HIERARCHY_DEPTH} levels")
+            else:
+                overrides = list(params.items())
+                for definition in self.subckts[local]:
+                    inner = _scope(definition.defaults, self.globals)
+                    inner = _scope(overrides, inner, caller=scope)
+                    inner = _scope(definition.params, inner)
+                    self.enter(definition, inner, (*path, name), (*stack, local))
+            return
+
+        self.devices.add(index)
         if kind is None or letter not in LETTERS[kind]:
-            problem(source, number, f"{name}: unknown model {cell} for element letter {letter.upper()} "
-                                    f"({_known(kit_data)})")
-            continue
+            problem(f"{name}: unknown model {cell} for element letter {letter.upper()} "
+                    f"({_known(kit_data)})")
+            return
         terminals = TERMINALS[kind] if letter == "x" else len(nodes)
         if len(nodes) != terminals:
-            problem(source, number, f"{name}: {len(nodes)} terminals, {model} has {terminals}")
+            problem(f"{name}: {len(nodes)} terminals, {model} has {terminals}")
         try:
-            sizes = {key: _length_um(params[key], kit_data.scale) for key in ("w", "l") if key in params}
+            sizes = {key: _value(params[key], scope) * kit_data.scale * 1e6
+                     for key in ("w", "l") if key in params}
         except ValueError as exc:
-            problem(source, number, f"{name}: cannot read length {exc}")
-            continue
-        message = _size_problem(kind, model, sizes, kit_data)
+            problem(f"{name}: cannot read length {exc}{context([str(exc)])}")
+            return
+        fingers = 1
+        if kind == "mos" and "nf" in params:
+            try:
+                fingers = _value(params["nf"], scope)
+            except ValueError:
+                return                      # nf is reported above
+            if not fingers >= 1:
+                return
+        message = _size_problem(kind, model, sizes, kit_data, fingers, self.least_l)
         if message:
-            problem(source, number, f"{name}: {message}")
-    if not devices and not problems:
-        problems.append(f"{path}: no devices found")
-    return problems, deck.notes
+            problem(f"{name}: {message}{context([params[k] for k in ('w', 'l', 'nf') if k in params])}")
 
 
 def _scale_problem(value, kit):
@@ -833,7 +1045,7 @@ def _scale_problem(value, kit):
     return None
 
 
-def _size_problem(kind, model, sizes, kit_data):
+def _size_problem(kind, model, sizes, kit_data, fingers=1, least_l=None):
     """What is wrong with the W and L of one kit device, or None."""
     needed = "l" if kind == "resistor_w" else "wl"
     for key in needed:
@@ -841,8 +1053,16 @@ def _size_problem(kind, model, sizes, kit_data):
             return f"no {key.upper()} given"
     w, l = sizes.get("w"), sizes["l"]
     if kind == "mos":
+        size = f"W={w:g} L={l:g}"
+        if abs(fingers - 1) > 1e-9:
+            # the kit bins a multi-finger device by the width of one finger
+            w = w / fingers
+            size = f"finger W={w:g} L={l:g} (W={sizes['w']:g} over nf={fingers:g})"
         if not _near(w, l, kit_data.points(model)):
-            return f"{model} W={w:g} L={l:g} is not a characterised point"
+            return f"{model} {size} is not a characterised point"
+        if least_l is not None and l < least_l - TOL_UM - 1e-9:
+            return (f"{model} {size} is a characterised point, but its L is below "
+                    f"the least L of {least_l:g} um that --least-l sets")
         return None
     if l <= 0 or (w is not None and w <= 0):
         return f"{model} W and L must be positive"
@@ -863,20 +1083,55 @@ def _size_problem(kind, model, sizes, kit_data):
     return None
 
 
+# COMMAND
+
+USAGE = "usage: lacon check bins [--least-l UM] NETLIST..."
+
+
+def _least_l(text):
+    """The value of --least-l in um, or None when it is not a positive length."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return None
+    return value if math.isfinite(value) and value > 0 else None
+
+
 def main(argv):
-    if not argv:
-        print("usage: lacon check bins NETLIST...", file=sys.stderr)
+    argv, paths, least_l, options = list(argv), [], None, True
+    while argv:
+        arg = argv.pop(0)
+        if options and arg == "--":
+            options = False
+        elif options and (arg == "--least-l" or arg.startswith("--least-l=")):
+            text = arg.partition("=")[2] if "=" in arg else (argv.pop(0) if argv else None)
+            least_l = _least_l(text)
+            if least_l is None:
+                shown = "nothing" if text is None else repr(text)
+                print(f"lacon check bins: --least-l takes a length in um above 0, not {shown}", file=sys.stderr)
+                return 2
+        elif options and arg.startswith("-") and arg != "-":
+            print(USAGE, file=sys.stderr)
+            print(f"lacon check bins: unknown option {arg}", file=sys.stderr)
+            return 2
+        else:
+            paths.append(arg)
+    if not paths:
+        print(USAGE, file=sys.stderr)
+        print("lacon check bins: no netlist given", file=sys.stderr)
         return 2
+
     failed = False
-    for path in argv:
+    for path in paths:
         try:
-            problems, notes = _check(path)
+            problems, notes = _check(path, least_l=least_l)
         except KitError as exc:
             print(f"kit: {exc}")
             return 1
         for line in problems + notes:
             print(line)
         if not problems:
-            print(f"{path}: ok, every device on a characterised point")
+            shortest = f" with L of at least {least_l:g} um" if least_l else ""
+            print(f"{path}: ok, every device on a characterised point{shortest}")
         failed = failed or bool(problems)
     return 1 if failed else 0

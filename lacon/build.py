@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lacon import design, kit, netlist, xschem
+from lacon import cli, design, kit, netlist, xschem
 from lacon.cells import PRIMITIVE_SYMBOLS, TEST_CELLS
 from lacon.magic import script
 
@@ -13,18 +13,29 @@ RECORD = Path("designs/miller_ota/design.toml")
 DECK_WRITER = Path("benches/write_decks.py")
 
 
+class BuildError(RuntimeError):
+    pass
+
+
+def magicrc():
+    return kit.path("libs.tech", "magic", f"{kit.NAME}.magicrc")
+
+
 def run_magic(tcl_path, log_path):
     if shutil.which("magic") is None:
-        raise RuntimeError("magic is not on PATH")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.path("libs.tech", "magic", f"{kit.NAME}.magicrc")), str(tcl_path)],
-                                stdout=log, stderr=subprocess.STDOUT, timeout=600)
-    text = Path(log_path).read_text()
+        raise BuildError("magic is not on PATH")
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl_path)],
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise BuildError(f"magic still running on {tcl_path} after 600 s (see {log_path})") from None
+    text = Path(log_path).read_text(errors="replace")
     # Magic exits 0 after most Tcl errors, so its log is read too.
     bad = [line for line in text.splitlines()
            if line.startswith(("Error", "can't", "invalid command")) or "Can't place" in line]
     if result.returncode != 0 or bad:
-        raise RuntimeError(f"magic failed on {tcl_path}: {'; '.join(bad[:5])} (see {log_path})")
+        raise BuildError(f"magic failed on {tcl_path}: {'; '.join(bad[:5])} (see {log_path})")
 
 
 def build_layout(name, top, out):
@@ -38,7 +49,7 @@ def build_layout(name, top, out):
     tcl.write_text(script(top, gds, mag.resolve()))
     run_magic(tcl, mag / f"{name}.log")
     if not gds.is_file() or gds.stat().st_size == 0:
-        raise RuntimeError(f"magic wrote no GDS for {name}")
+        raise BuildError(f"magic wrote no GDS for {name}")
     return gds
 
 
@@ -53,38 +64,64 @@ def build_symbols(out):
         xschem.write_symbol(circuit, out / "xschem", netlisted)
 
 
-def build_opamp(out):
+def build_opamp(out, record=None):
     """The op-amp's xschem views and netlist, and its benches, all from the design record."""
-    record = design.load(RECORD)
+    record = record or design.load(RECORD)
     build_netlist(netlist.NAME, netlist.circuit(record), out)
-    result = subprocess.run([sys.executable, str(DECK_WRITER), str(RECORD), "--out", str(out / "benches")],
-                            capture_output=True, text=True, timeout=120)
+    try:
+        result = subprocess.run([sys.executable, str(DECK_WRITER), str(RECORD), "--out", str(out / "benches")],
+                                capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise BuildError(f"{DECK_WRITER} still running after 120 s") from None
     if result.returncode != 0:
-        raise RuntimeError(f"{DECK_WRITER} failed: {result.stderr.strip()}")
+        raise BuildError(f"{DECK_WRITER} failed: {result.stderr.strip()}")
+
+
+def ready(names):
+    """Check the design record and the tools before any view is touched, and return the
+    record, or None when the op-amp is not built."""
+    record = design.load(RECORD) if netlist.NAME in names else None
+    if any(name in TEST_CELLS for name in names):
+        if shutil.which("magic") is None:
+            raise BuildError("magic is not on PATH")
+        magicrc()
+    if shutil.which("xschem") is None:
+        raise BuildError("xschem is not on PATH")
+    kit.path("libs.tech", "xschem", "xschemrc")
+    return record
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon build")
     parser.add_argument("cells", nargs="*", help="test cells (default: all)")
-    parser.add_argument("--out", default="build")
+    parser.add_argument("--out", type=cli.output_folder, default="build")
     args = parser.parse_args(argv)
     out = Path(args.out)
     names = args.cells or list(TEST_CELLS) + [netlist.NAME]
+    unknown = [name for name in names if name != netlist.NAME and name not in TEST_CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}, expected {', '.join([*TEST_CELLS, netlist.NAME])}")
 
-    # a view left from an earlier build would pass the comparison with a stale committed one
-    if not args.cells:
-        shutil.rmtree(out / "xschem", ignore_errors=True)
-    for name in names:
-        if name == netlist.NAME:
-            build_opamp(out)
-            print(f"built {name} (schematic and benches; no layout yet)")
-            continue
-        if name not in TEST_CELLS:
-            print(f"unknown cell {name}", file=sys.stderr)
-            return 2
-        top, schematic = TEST_CELLS[name]()
-        build_layout(name, top, out)
-        build_netlist(name, schematic, out)
-        print(f"built {name}")
-    build_symbols(out)
+    try:
+        record = ready(names)
+
+        # a view left from an earlier build would pass the comparison with a stale committed one
+        if not args.cells:
+            shutil.rmtree(out / "xschem", ignore_errors=True)
+        for name in names:
+            if name == netlist.NAME:
+                build_opamp(out, record)
+                print(f"built {name} (schematic and benches; no layout yet)")
+                continue
+            top, schematic = TEST_CELLS[name]()
+            build_layout(name, top, out)
+            build_netlist(name, schematic, out)
+            print(f"built {name}")
+        build_symbols(out)
+    except (BuildError, xschem.XschemError, design.DesignError, kit.KitError) as error:
+        print(f"lacon build: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"lacon build: cannot write below {out}: {error}", file=sys.stderr)
+        return 1
     return 0

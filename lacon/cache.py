@@ -36,7 +36,12 @@ class Cache:
         self.bench = bench_digest(deck, post)
         self.figures = tuple(figures)
         if path is not None:
-            Path(path).parent.mkdir(parents=True, exist_ok=True)
+            if Path(path).is_dir():
+                raise CacheError(f"{path} is a folder, not a run cache")
+            try:
+                Path(path).parent.mkdir(parents=True, exist_ok=True)
+            except OSError as error:
+                raise CacheError(f"cannot make the folder of the run cache {path}: {error.strerror or error}") from None
         try:
             self.db = sqlite3.connect(":memory:" if path is None else str(path))
             self.db.execute("CREATE TABLE IF NOT EXISTS runs (key TEXT PRIMARY KEY, figures TEXT NOT NULL)")

@@ -10,8 +10,9 @@ from concurrent.futures import ProcessPoolExecutor
 from itertools import product
 from pathlib import Path
 
+from lacon import cli, hand, measure
 from lacon import design as records
-from lacon import hand, measure
+from lacon.kit import KitError
 
 LIMITS = Path("signoff/miller_ota.limits.toml")
 ROWS = {"dc_gain": "gain_db", "ugbw": "ugbw_mhz", "phase_margin": "pm_deg", "supply_current": "idd_ua"}
@@ -26,9 +27,12 @@ class CornerError(RuntimeError):
 def conditions(path=LIMITS):
     """(corner, temp, vdd) of every condition that the ac rows of the limits name."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        text = Path(path).read_text(encoding="utf-8")
+        data = tomllib.loads(text)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CornerError(f"cannot read {path}: {error}") from None
+    if not text.strip():
+        raise CornerError(f"{path}: the limits file is empty")
     corners = [c["process"] for c in data.get("corner", [])]
     rows = [r for r in data.get("spec", []) if r.get("name") in ROWS]
     if not corners or len(rows) != len(ROWS):
@@ -105,7 +109,7 @@ def label(job):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon corners")
     parser.add_argument("design", help="design record")
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=cli.positive_int, default=WORKERS)
     parser.add_argument("--tables", default="build/tables", help="gm/ID tables for the hand figures")
     parser.add_argument("--passives", action="store_true",
                         help="also every condition with res and cap low and high")
@@ -115,8 +119,14 @@ def main(argv=None):
         jobs = [(*c, None) for c in conditions()]
         if args.passives:
             jobs += [(*c, rc) for c in conditions() for rc in measure.RES_CAP]
-        results = run(args.design, jobs, args.workers)
-    except (CornerError, records.DesignError, OSError, tomllib.TOMLDecodeError) as error:
+        design = records.load(args.design)
+
+        # the hand figures come last, so their tables are read before the runs
+        lookup = hand.Lookup(args.tables)
+        for group in design.groups().values():
+            lookup.table(group, hand.TYPICAL)
+        results = run(design, jobs, args.workers)
+    except (CornerError, records.DesignError, hand.HandError, hand.tables.TableError, KitError) as error:
         print(f"lacon corners: {error}", file=sys.stderr)
         return 1
 
@@ -137,7 +147,7 @@ def main(argv=None):
     print(f"{len(results)} runs")
     try:
         print("\nhand against simulation at tt 27 C 1.2 V")
-        for name, by_hand, simulated in hand_against_simulation(args.design, args.tables):
+        for name, by_hand, simulated in hand_against_simulation(design, args.tables):
             print(f"{name:<10} hand {by_hand:9.3f}  simulated {simulated:9.3f}")
     except (CornerError, hand.tables.TableError, measure.MeasureError) as error:
         print(f"lacon corners: no hand figures: {error}", file=sys.stderr)

@@ -103,8 +103,11 @@ class Design:
         return "\n".join(lines) + "\n"
 
     def save(self, path):
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(self.toml())
+        try:
+            Path(path).parent.mkdir(parents=True, exist_ok=True)
+            Path(path).write_text(self.toml())
+        except OSError as error:
+            raise DesignError(f"cannot write design record {path}: {error.strerror or error}") from None
 
 
 def _table(data, name, kind):
@@ -151,9 +154,13 @@ def check(design):
 
 def load(path):
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise DesignError(f"{path}: the design record is not UTF-8 text") from None
     except OSError as error:
-        raise DesignError(f"cannot read design record {path}: {error}") from None
+        raise DesignError(f"cannot read design record {path}: {error.strerror or error}") from None
+    if not text.strip():
+        raise DesignError(f"{path}: the design record is empty")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

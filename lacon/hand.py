@@ -7,8 +7,9 @@ from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
-from lacon import bins, tables
-from lacon.design import Capacitor, Design, Group, Resistor
+from lacon import bins, cli, tables
+from lacon.design import Capacitor, Design, DesignError, Group, Resistor
+from lacon.kit import KitError
 
 LIMITS = Path("signoff/miller_ota.limits.toml")
 RECORD = Path("designs/miller_ota/hand.toml")
@@ -360,8 +361,26 @@ def estimate_gm1(design, condition, lookup):
     return operating_point(design, condition, lookup)["m2"]["gm"] * design.pair.fingers
 
 
+def check_tables(folder):
+    """Fail at once, naming the file, on a table that the hand pass reads and that is missing,
+    can't be read or was run over fewer than every characterised point. Without this every
+    candidate would fail its lookup and be skipped, one by one."""
+    if not Path(folder).is_dir():
+        raise HandError(f"no table folder {folder}, run `python3 -m lacon tables`")
+    points = tables.all_points()
+    for corner, temp in dict.fromkeys((c.corner, c.temp) for c in SCOUTING):
+        path, missing = tables.missing_points(points, corner, temp, folder)
+        if missing:
+            model, w, l = missing[0]
+            raise HandError(f"{path} lacks {len(missing)} of the {len(points)} characterised points "
+                            f"({model} W {w:g} L {l:g} first), run `python3 -m lacon tables` over every point")
+
+
 def hand_pass(folder="build/tables", ib_ua=1.0, log=print, rows=None):
+    if not (math.isfinite(ib_ua) and ib_ua > 0):
+        raise HandError(f"the reference current must be a finite number of uA above 0, not {ib_ua}")
     floor = floors(rows or limits())
+    check_tables(folder)
     lookup = Lookup(folder)
     pair_options, load_options, cs_lengths, bias_options = choices()
     best = None
@@ -380,6 +399,8 @@ def hand_pass(folder="build/tables", ib_ua=1.0, log=print, rows=None):
                 units, squares = passives_for(draft, lookup)
                 design = assemble(ib_ua, pair, load, cs_point, bias, k5, k7, units, squares)
                 estimates = [estimate(design, c, lookup) for c in SCOUTING]
+            except tables.TableFileError:
+                raise
             except tables.TableError:
                 continue
             evaluated += 1
@@ -398,8 +419,21 @@ def hand_pass(folder="build/tables", ib_ua=1.0, log=print, rows=None):
 # REPORT
 
 def limits(path=LIMITS):
-    data = tomllib.loads(Path(path).read_text())
-    return {row["name"]: row for row in data.get("spec", [])}
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+        if not text.strip():
+            raise HandError(f"{path}: the limits file is empty")
+        data = tomllib.loads(text)
+    except UnicodeDecodeError:
+        raise HandError(f"{path}: the limits are not UTF-8 text") from None
+    except OSError as error:
+        raise HandError(f"cannot read limits {path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise HandError(f"{path}: {error}") from None
+    rows = data.get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) and "name" in row for row in rows):
+        raise HandError(f"{path}: every [[spec]] row needs a name")
+    return {row["name"]: row for row in rows}
 
 
 def report(design, estimates, missed, given_way, log=print):
@@ -421,17 +455,22 @@ def report(design, estimates, missed, given_way, log=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon hand")
     parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--out", default=str(RECORD))
-    parser.add_argument("--ib-ua", type=float, default=1.0)
+    parser.add_argument("--out", type=cli.output_file, default=str(RECORD))
+    parser.add_argument("--ib-ua", type=cli.positive_number, default=1.0)
     args = parser.parse_args(argv)
     try:
-        design, estimates, missed, given_way = hand_pass(args.tables, args.ib_ua, rows=limits())
-    except (HandError, tables.TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        rows = limits()
+        try:
+            floors(rows)
+        except KeyError as error:
+            raise HandError(f"{LIMITS} has no {error} row") from None
+        design, estimates, missed, given_way = hand_pass(args.tables, args.ib_ua, rows=rows)
+        report(design, estimates, missed, given_way)
+        design = replace(design, note="written by `python3 -m lacon hand` from the gm/ID tables; "
+                                      "the start of the search, whose choice is design.toml")
+        design.save(args.out)
+    except (HandError, tables.TableError, DesignError, KitError) as error:
         print(f"lacon hand: {error}", file=sys.stderr)
         return 1
-    report(design, estimates, missed, given_way)
-    design = replace(design, note="written by `python3 -m lacon hand` from the gm/ID tables; "
-                                  "the start of the search, whose choice is design.toml")
-    design.save(args.out)
     print(f"wrote {args.out}")
     return 0

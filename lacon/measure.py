@@ -9,8 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from lacon import cli, kit, netlist
 from lacon import design as records
-from lacon import kit, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ac.sp"
@@ -21,6 +21,12 @@ RES_CAP = ("low", "high")
 CLOAD = 2e-12
 VCM = 0.7
 SEED = 1
+
+# The kit states no temperature range for its models. We take -40 to 125 C, the span of
+# the op-amp's limits and of the gm/ID tables, and a supply up to 1.95 V, the usual
+# ceiling of the sky130 1.8 V devices.
+TEMP_RANGE = (-40.0, 125.0)
+VDD_RANGE = (0.0, 1.95)         # above the first, up to the second
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b|simulation interrupted|\bfailed!", re.IGNORECASE | re.MULTILINE)
@@ -181,6 +187,17 @@ def require(found, wanted, where=""):
             raise MeasureError(f"{name} is not a finite number{where}")
 
 
+def outside_models(temp, vdd):
+    """What lies outside the range of the kit's models, or an empty string."""
+    low, high = TEMP_RANGE
+    if not low <= temp <= high:
+        return f"temperature {temp:g} C is outside the kit's models, {low:g} to {high:g} C"
+    low, high = VDD_RANGE
+    if not low < vdd <= high:
+        return f"supply {vdd:g} V is outside the kit's 1.8 V devices, above {low:g} and up to {high:g} V"
+    return ""
+
+
 def new_run_dir(corner, temp, vdd, res_cap=None):
     parent = ROOT / "build" / "measure"
     parent.mkdir(parents=True, exist_ok=True)
@@ -200,6 +217,9 @@ def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, po
             raise MeasureError(f"{name} must be a number, not {value!r}")
     if not vdd > 0:
         raise MeasureError(f"vdd must be positive, not {vdd:g}")
+    problem = outside_models(temp, vdd)
+    if problem:
+        raise MeasureError(problem)
     if run_dir is None:
         run_dir = new_run_dir(corner, temp, vdd, res_cap)
 
@@ -266,6 +286,9 @@ def parse_at(text):
         raise ValueError(f"RES_CAP {res_cap} is not low or high")
     if not (math.isfinite(temp) and math.isfinite(vdd) and vdd > 0):
         raise ValueError("TEMP and VDD must be finite and VDD positive")
+    problem = outside_models(temp, vdd)
+    if problem:
+        raise ValueError(problem)
     return corner, temp, vdd, res_cap
 
 
@@ -274,23 +297,33 @@ def main(argv=None):
     parser.add_argument("design", help="design record, designs/miller_ota/design.toml")
     parser.add_argument("--at", required=True, metavar="CORNER,TEMP,VDD[,RES_CAP]",
                         help="process corner, temperature in C, supply in V, and res and cap low or high")
-    parser.add_argument("--run-dir", help="run folder (default: a new one under build/measure)")
+    parser.add_argument("--run-dir", type=cli.output_folder,
+                        help="run folder (default: a new one under build/measure)")
     args = parser.parse_args(argv)
     try:
         corner, temp, vdd, res_cap = parse_at(args.at)
     except ValueError as error:
         parser.error(f"--at {args.at}: {error}")
-    run_dir = Path(args.run_dir) if args.run_dir else new_run_dir(corner, temp, vdd, res_cap)
+    try:
+        design = records.load(args.design)
+        run_dir = Path(args.run_dir) if args.run_dir else new_run_dir(corner, temp, vdd, res_cap)
+    except (records.DesignError, kit.KitError) as error:
+        print(f"lacon measure: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"lacon measure: cannot make a run folder under {ROOT / 'build' / 'measure'}: "
+              f"{error.strerror or error}", file=sys.stderr)
+        return 1
     print(f"* run folder {run_dir}")
     try:
-        found = measure(args.design, corner, temp, vdd, res_cap, run_dir)
-    except (MeasureError, kit.KitError, records.DesignError) as error:
+        found = measure(design, corner, temp, vdd, res_cap, run_dir)
+    except (MeasureError, kit.KitError) as error:
         print(f"lacon measure: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     written = REFERENCE.search(DECK.read_text())
-    record = records.load(args.design).ib_ua
+    record = design.ib_ua
     if written and written.group(2) != f"{record:g}u":
         print(f"* {DECK.relative_to(ROOT)} has iref {written.group(2)}, this run took the record's {record:g}u")
     return 0

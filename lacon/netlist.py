@@ -3,8 +3,10 @@ import argparse
 import sys
 from pathlib import Path
 
+from lacon import cli
 from lacon import design as records
 from lacon.circuit import Circuit, Mos, Passive
+from lacon.kit import KitError
 from lacon.pair import DiffPair
 
 NAME = "miller_ota"
@@ -72,16 +74,20 @@ def subcircuit(design):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon netlist")
     parser.add_argument("design", help="design record, designs/miller_ota/design.toml")
-    parser.add_argument("-o", "--output", help="file to write (default: standard output)")
+    parser.add_argument("-o", "--output", type=cli.output_file, help="file to write (default: standard output)")
     args = parser.parse_args(argv)
     try:
         text = subcircuit(records.load(args.design))
-    except records.DesignError as error:
+    except (records.DesignError, KitError) as error:
         print(f"lacon netlist: {error}", file=sys.stderr)
         return 1
     if args.output:
-        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.output).write_text(text)
+        try:
+            Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.output).write_text(text)
+        except OSError as error:
+            print(f"lacon netlist: cannot write {args.output}: {error.strerror or error}", file=sys.stderr)
+            return 1
     else:
         sys.stdout.write(text)
     return 0

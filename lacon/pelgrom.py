@@ -140,13 +140,29 @@ def compare(report):
     return results
 
 
+def read_report(path):
+    """The JSON value of a report file; ValueError names the file when it is empty or no JSON."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except UnicodeDecodeError:
+        raise ValueError(f"{path}: the report is not UTF-8 text") from None
+    except OSError as error:
+        raise ValueError(f"cannot read report {path}: {error.strerror or error}") from None
+    if not text.strip():
+        raise ValueError(f"{path}: the report is empty")
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: the report is not JSON ({error})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon check pelgrom")
     parser.add_argument("report", help="report.json of a sign-off run of the primitives")
     args = parser.parse_args(argv)
     try:
-        with open(args.report, encoding="utf-8") as handle:
-            results = compare(json.load(handle))
+        results = compare(read_report(args.report))
     except (OSError, ValueError, KeyError, TypeError, KitError) as error:
         print(f"lacon check pelgrom: {error}", file=sys.stderr)
         return 1

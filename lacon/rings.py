@@ -3,15 +3,21 @@
 Pairs are found by their devices.  The top cell is flattened and extracted
 with klayout.db LayoutToNetlist: MOS fingers are poly over diff (65/20), nets
 run through diff, poly, licon, li1, mcon, met1, via and up to met5, tap and
-the wells.  A finger whose gate is on its own source or drain, or on its body
-net (the well or substrate it sits in, as its taps tie it), is a dummy.  The
-others are grouped by gate net, source/drain nets and L, and two groups are a
-pair when they have equal L and total W, different gates, exactly one
-diffusion net in common, no contrary implants, and one finger of each beside
-the same source diffusion.  A current mirror (one gate net) is no pair, so
-mirrors and their dummies need no ring.  Every placement of a cell named
-`lacon_diffpair*` is also a pair, judged on all its diff.  A layout with no
-pair fails: there was nothing to check.
+the wells.  As in the kit's LVS, poly and metal under their resistor marker
+(66/13 for poly, 67/13 to 72/13 for li1 to met5) and diff under 65/13 are
+resistor bodies and conduct nothing, so an xhigh_po or generic poly resistor
+never joins its two ends.  A finger whose gate is on its own source or
+drain, or on its body net (the well or substrate it sits in, as its taps tie
+it), is a dummy.  The others are grouped into transistors by gate net,
+source/drain nets and L, wherever their diffusions lie, and two transistors
+are a pair when they are of one model (implant, or the well without one, and
+the lvtn, hvtp and hvi markers) and size (L and total W), with different
+gates and exactly one diffusion net in common, their source.  A pair drawn
+as two devices, or as unit fingers on separate diffusions joined on metal,
+is found as well as one on a shared source diffusion.  A current mirror (one
+gate net) is no pair, so mirrors and their dummies need no ring.  Every
+placement of a cell named `lacon_diffpair*` is also a pair, judged on all its
+diff.  A layout with no pair fails: there was nothing to check.
 
 A pair is NMOS when its diff carries nsdm (93/44), PMOS when psdm (94/20);
 without implant (hand-drawn layouts) nwell decides, and the well must agree.
@@ -21,13 +27,15 @@ in the pair's substrate region (outside dnwell 64/18, or in the pair's own
 dnwell), or n+ tap (nsdm, in nwell) on the pair's n-well or one joined to it
 by dnwell.  Tap pieces join only across at least DIFFTAP_1_WIDTH: the tap is
 eroded by just under half of it (at twice the scale, so by a half dbu too)
-before holes are looked for, so pieces touching at a corner stay open.  The
-pair passes when its diff lies in a hole of such a ring, clear of the tap,
-and the ring is strapped as lacon/ring.py draws it: licon on the tap, li1,
-mcon, a met1 loop round the pair, and no point of the ring farther than
-STRAP_REACH from a licon and an mcon of that strap.  Otherwise the first that
-applies is reported: ring not strapped, ring not tying the body, ring of the
-wrong kind, pair crossing a ring, pair not inside any closed tap ring.
+before holes are looked for, so pieces touching at a corner stay open.  A
+ring may have several holes (a tap bar between two rows of devices); the
+pair passes when all its diff lies in the holes of one such ring, clear of
+the tap, and the ring is strapped as lacon/ring.py draws it: licon on the
+tap, li1, mcon, a met1 loop round the pair, and no point of the ring farther
+than STRAP_REACH from a licon and an mcon of that strap.  Otherwise the first
+that applies is reported: ring not strapped, ring not tying the body, ring of
+the wrong kind, pair split over separate rings, pair crossing a ring, pair
+not inside any closed tap ring.
 """
 
 import gzip
@@ -50,11 +58,16 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 POLY = (66, 20)
 LICON, LI1, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
+LVTN, HVTP, HVI = (125, 44), (78, 44), (75, 20)
+DIFF_RES = (65, 13)
 # conductors from poly up, each followed by the cut above it
 STACK = [("poly", (66, 20)), ("licon", (66, 44)), ("li1", (67, 20)), ("mcon", (67, 44)),
          ("met1", (68, 20)), ("via", (68, 44)), ("met2", (69, 20)), ("via2", (69, 44)),
          ("met3", (70, 20)), ("via3", (70, 44)), ("met4", (71, 20)), ("via4", (71, 44)),
          ("met5", (72, 20))]
+# resistor bodies: poly_res, li_res and metN_res of the kit's LVS
+RESISTORS = {"poly": (66, 13), "li1": (67, 13), "met1": (68, 13), "met2": (69, 13),
+             "met3": (70, 13), "met4": (71, 13), "met5": (72, 13)}
 LABELS = {"poly": (66, 5), "li1": (67, 5), "met1": (68, 5), "met2": (69, 5),
           "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
@@ -79,7 +92,7 @@ def _pick_top(layout, top_name):
         return cell, None
     tops = layout.top_cells()
     if not tops:
-        return None, "no cells"
+        return None, "layout holds no cells"
     if len(tops) > 1:
         names = ", ".join(sorted(c.name for c in tops))
         return None, f"several top cells ({names}); pick one with --top NAME"
@@ -164,13 +177,14 @@ def _extract(flat):
         "psub": kdb.Region(outline) - nwell - dnwell,  # the substrate
     }
     l2n = kdb.LayoutToNetlist(flat.top.name, flat.dbu)
-    sd, gate = diff - poly, diff & poly
+    sd, gate = diff - poly - flat[DIFF_RES], (diff & poly) - flat[RESISTORS["poly"]]
     # taps tie their well: n+ tap the n-well, p+ tap the substrate or a p-well;
     # a tap of the wrong implant for its well ties nothing but its contacts
     ntap = (tap & nwell) - psdm
     ptap = (tap - nwell) - nsdm
     taps = {"ntap": ntap, "ptap": ptap, "tap": tap - ntap - ptap}
-    conductors = {name: flat[spec].dup() for name, spec in STACK}
+    conductors = {name: flat[spec] - flat[RESISTORS[name]] if name in RESISTORS else flat[spec].dup()
+                  for name, spec in STACK}
     layers = dict(conductors, sd=sd, gate=gate, dnwell=dnwell, **taps, **wells)
     for name, region in layers.items():
         l2n.register(region, name)
@@ -222,8 +236,7 @@ class _Grid:
 
 
 class _Finger:
-    """One MOS finger: its nets, W and L in dbu, gate polygon and the indices
-    of the source/drain polygons beside it."""
+    """One MOS finger: its nets, W and L in dbu, gate polygon, model and body net."""
 
     def __init__(self, device, flat):
         # ids and names only: the nets go with the LayoutToNetlist that made them
@@ -234,8 +247,7 @@ class _Finger:
         self.l = round(device.parameter("L") / flat.dbu)
         self.nets = frozenset((self.s, self.d))
         self.gate = None
-        self.diffusions = set()
-        self.implant = "?"
+        self.model = None
         self.body = None
 
     @property
@@ -244,14 +256,14 @@ class _Finger:
 
 
 def _fingers(flat):
-    """Every MOS finger of the flat top cell, with its body net."""
-    l2n, circuit, wells, gate, sd = _extract(flat)
+    """Every MOS finger of the flat top cell, with its model and body net."""
+    l2n, circuit, wells, gate, _ = _extract(flat)
     if circuit is None:
         return []
-    pitch = round(5.0 / flat.dbu)
-    gates, diffusions = _Grid(gate, pitch), _Grid(sd, pitch)
+    gates = _Grid(gate, round(5.0 / flat.dbu))
     keys = lambda region: {str(p) for p in region.each()}
-    implant = {"n": keys(gate.interacting(flat[NSDM])), "p": keys(gate.interacting(flat[PSDM]))}
+    implant = {kind: keys(gate.interacting(flat[spec])) for kind, spec in (("n", NSDM), ("p", PSDM))}
+    markers = {spec: keys(gate.interacting(flat[spec])) for spec in (LVTN, HVTP, HVI)}
     in_well = {name: keys(gate.interacting(wells[name])) for name in ("nwell", "pwell", "psub")}
     fingers = []
     for device in circuit.each_device():
@@ -265,11 +277,12 @@ def _fingers(flat):
         if not inside:
             continue
         finger.gate = inside[0]
-        finger.diffusions = {i for i in diffusions.near(finger.gate.bbox())
-                             if diffusions.polygons[i].touches(finger.gate)}
         key = str(finger.gate)
         kinds = [kind for kind in ("n", "p") if key in implant[kind]]
-        finger.implant = kinds[0] if len(kinds) == 1 else "?"
+        if not kinds:
+            kinds = ["p" if key in in_well["nwell"] else "n"]     # hand-drawn, no implant
+        finger.model = (kinds[0] if len(kinds) == 1 else "?",
+                        tuple(spec for spec in (LVTN, HVTP, HVI) if key in markers[spec]))
         for name in ("nwell", "pwell", "psub"):
             if key in in_well[name]:
                 x, y = _inside_point(kdb.Region(finger.gate))
@@ -281,39 +294,26 @@ def _fingers(flat):
 
 
 class _Transistor:
-    """Fingers with one gate net, one pair of diffusion nets and one L."""
+    """Fingers of one model with one gate net, one pair of diffusion nets and one L."""
 
     def __init__(self, finger):
         self.gate_net, self.gate_name = finger.g, finger.gate_name
         self.nets = finger.nets
         self.l = finger.l
+        self.model = finger.model
         self.fingers = []
 
     @property
     def w(self):
         return sum(f.w for f in self.fingers)
 
-    @property
-    def implant(self):
-        kinds = {f.implant for f in self.fingers}
-        return kinds.pop() if len(kinds) == 1 else "?"
-
-    @property
-    def diffusions(self):
-        return set().union(*(f.diffusions for f in self.fingers))
-
 
 def _matched(a, b):
-    """True when transistors a and b form a pair."""
-    if a.gate_net == b.gate_net or a.l != b.l or a.w != b.w:
+    """True when transistors a and b form a pair: one model and size, sources
+    on one net, gates and drains on different nets."""
+    if a.model != b.model or a.l != b.l or a.w != b.w or a.gate_net == b.gate_net:
         return False
-    if len(a.nets) != 2 or len(b.nets) != 2 or len(a.nets & b.nets) != 1:
-        return False
-    if {a.implant, b.implant} == {"n", "p"}:
-        return False
-    # one source diffusion beside a finger of each; having one net in common,
-    # the piece they share can only be on it
-    return bool(a.diffusions & b.diffusions)
+    return len(a.nets) == 2 and len(b.nets) == 2 and len(a.nets & b.nets) == 1
 
 
 def _device_pairs(flat):
@@ -322,18 +322,24 @@ def _device_pairs(flat):
     for finger in _fingers(flat):
         if finger.dummy:
             continue
-        key = (finger.g, finger.nets, finger.l)
+        key = (finger.g, finger.nets, finger.l, finger.model)
         transistors.setdefault(key, _Transistor(finger)).fingers.append(finger)
-    found = list(transistors.values())
-    for i, a in enumerate(found):
-        for b in found[i + 1:]:
-            if not _matched(a, b):
-                continue
-            gates = kdb.Region()
-            for finger in a.fingers + b.fingers:
-                gates.insert(finger.gate)
-            gates.merge()
-            yield gates, sorted((a.gate_name, b.gate_name))
+
+    # a pair shares exactly one net, so it meets in exactly one of these groups
+    by_net = {}
+    for transistor in transistors.values():
+        for net in transistor.nets:
+            by_net.setdefault((transistor.model, transistor.l, transistor.w, net), []).append(transistor)
+    for group in by_net.values():
+        for i, a in enumerate(group):
+            for b in group[i + 1:]:
+                if not _matched(a, b):
+                    continue
+                gates = kdb.Region()
+                for finger in a.fingers + b.fingers:
+                    gates.insert(finger.gate)
+                gates.merge()
+                yield gates, sorted((a.gate_name, b.gate_name))
 
 
 def _placement_of(flat, gates):
@@ -365,33 +371,40 @@ def _placement_of(flat, gates):
 # RINGS
 
 def _rings_around(region, diff, width, cache, key):
-    """(closed, crossed) for diff and the tap of region, pieces joined only
-    where at least `width` (dbu) wide.  closed lists each ring (its tap
-    Region, in dbu) whose hole holds all of diff clear of its tap; crossed
-    is True when some ring's hole holds only part of diff."""
+    """(closed, crossed, split) for diff and the tap of region, pieces joined
+    only where at least `width` (dbu) wide.  closed lists each ring (its tap
+    Region, in dbu) whose holes hold all of diff clear of its tap; crossed is
+    True when some ring's holes hold only part of diff; split counts the
+    rings when every piece of diff lies wholly in one ring or another but no
+    ring holds all of it (0 otherwise)."""
     if key not in cache:
         big = region.transformed(X2)
         cache[key] = (big, big.sized(-(width - 1)))
     big, eroded = cache[key]
     diff2 = diff.transformed(X2)
     box = diff2.bbox()
-    closed, crossed = [], False
+    closed, crossed, held, holders = [], False, kdb.Region(), 0
     for poly in eroded.each_merged():
         if not poly.holes() or not poly.bbox().overlaps(box):
             continue
+        holes = kdb.Region()
         for n in range(poly.holes()):
             hole = kdb.Polygon(list(poly.each_point_hole(n)))
-            if not hole.bbox().overlaps(box):
-                continue
-            hole = kdb.Region(hole)
-            if (diff2 & hole).is_empty():
-                continue
-            ring = big.interacting(kdb.Region(poly))
-            if (diff2 - hole).is_empty() and (diff2 & ring).is_empty():
-                closed.append(ring.transformed(HALF))
-            else:
-                crossed = True
-    return closed, crossed
+            if hole.bbox().overlaps(box):
+                holes.insert(hole)
+        if (diff2 & holes).is_empty():
+            continue
+        ring = big.interacting(kdb.Region(poly))
+        if (diff2 - holes).is_empty() and (diff2 & ring).is_empty():
+            closed.append(ring.transformed(HALF))
+            continue
+        crossed = True
+        pieces = diff2.inside(holes).not_overlapping(ring)
+        if not pieces.is_empty():
+            held += pieces
+            holders += 1
+    split = holders if holders > 1 and (diff2 - held).is_empty() else 0
+    return closed, crossed, split
 
 
 def _strap_problem(flat, ring, diff):
@@ -471,7 +484,7 @@ def _judge(flat, where, diff, cache):
 
     width = round(rules.DIFFTAP_1_WIDTH / flat.dbu)
     tied_key = (kind, tuple(sorted(str(p) for p in tied.each())))
-    closed, _ = _rings_around(tied, diff, width, cache, tied_key)
+    closed = _rings_around(tied, diff, width, cache, tied_key)[0]
     if closed:
         strap = [_strap_problem(flat, ring, diff) for ring in closed]
         if None not in strap:
@@ -482,11 +495,14 @@ def _judge(flat, where, diff, cache):
         problems.append(f"{where}: {kind} pair is inside a closed {want} ring that does not tie "
                         f"its body: {away}")
         return problems
-    closed, crossed = _rings_around(tap, diff, width, cache, "tap")
+    closed, crossed, split = _rings_around(tap, diff, width, cache, "tap")
     if closed:
         problems.append(f"{where}: {kind} pair is inside a closed tap ring of the wrong kind; it needs {want}")
+    elif split:
+        problems.append(f"{where}: {kind} pair has its devices in {split} separate tap rings; "
+                        f"both of its sides must be inside one ring")
     elif crossed:
-        problems.append(f"{where}: {kind} pair crosses its tap ring; not all of its diffusion is inside the ring's hole")
+        problems.append(f"{where}: {kind} pair crosses its tap ring; not all of its diffusion is inside the ring's holes")
     else:
         problems.append(f"{where}: {kind} pair is not inside any closed tap ring (no ring, or the ring is open)")
     return problems
@@ -541,26 +557,48 @@ def _is_gds(path):
         try:
             with gzip.open(path, "rb") as f:
                 head = f.read(4)
-        except OSError:
+        except (OSError, EOFError):
             return False
     return head == b"\x00\x06\x00\x02"
 
 
+def _first_line(exc):
+    text = str(exc).strip()
+    return text.splitlines()[0] if text else type(exc).__name__
+
+
 def check_file(path, top_name=None):
     """Return a list of problems for one GDS file (empty means pass)."""
-    if not os.path.isfile(path):
+    if not os.path.exists(path):
         return ["no such file"]
-    if not _is_gds(path):
-        return ["cannot read layout: not a GDS stream"]
+    if os.path.isdir(path):
+        return ["is a directory, not a GDS file"]
+    if not os.path.isfile(path):
+        return ["is not a regular file"]
+    try:
+        if os.path.getsize(path) == 0:
+            return ["file is empty"]
+        if not _is_gds(path):
+            return ["cannot read layout: not a GDS stream"]
+    except OSError as exc:
+        return [f"cannot read file: {exc.strerror or _first_line(exc)}"]
     layout = kdb.Layout()
     try:
         layout.read(path)
-    except Exception as exc:  # klayout raises RuntimeError on garbled streams
-        return [f"cannot read layout: {str(exc).splitlines()[0] if str(exc) else type(exc).__name__}"]
+    except Exception as exc:        # klayout raises RuntimeError on garbled streams
+        return [f"cannot read layout: {_first_line(exc)}"]
     top, error = _pick_top(layout, top_name)
     if error:
         return [error]
-    return check_layout(layout, top)
+    try:
+        return check_layout(layout, top)
+    except RuntimeError as exc:
+        return [f"cannot extract layout: {_first_line(exc)}"]
+
+
+def _usage_error(reason):
+    print(f"lacon check rings: {reason}; {USAGE}", file=sys.stderr)
+    return 2
 
 
 def main(argv=None):
@@ -569,21 +607,19 @@ def main(argv=None):
     paths = []
     while argv:
         arg = argv.pop(0)
-        if arg == "--top":
-            if not argv:
-                print(USAGE, file=sys.stderr)
-                return 2
-            top_name = argv.pop(0)
-        elif arg.startswith("--top="):
-            top_name = arg[len("--top="):]
+        if arg == "--":
+            paths += argv
+            break
+        if arg == "--top" or arg.startswith("--top="):
+            top_name = arg[len("--top="):] if "=" in arg else (argv.pop(0) if argv else "")
+            if not top_name:
+                return _usage_error("--top needs a cell name")
         elif arg.startswith("-"):
-            print(USAGE, file=sys.stderr)
-            return 2
+            return _usage_error(f"unknown option {arg}")
         else:
             paths.append(arg)
     if not paths:
-        print(USAGE, file=sys.stderr)
-        return 2
+        return _usage_error("no GDS file given")
     failed = False
     for path in paths:
         problems = check_file(path, top_name)

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import NamedTuple
 
-from lacon import bins, corners, hand, kit, measure, netlist
+from lacon import bins, cli, corners, hand, kit, measure, netlist
 from lacon import design as records
 from lacon.cache import Cache, CacheError, digest
 
@@ -28,6 +28,7 @@ RECORD = ROOT / "doc" / "search_record.rst"
 LIMITS = ROOT / corners.LIMITS
 WORKERS = max(1, min(4, os.cpu_count() or 1))
 RECORD_SEEDS = 10
+RECORD_BUDGET = 400         # the committed record's, as `make search-record` runs it
 GOAL_SIMULATIONS = 50       # the search's median to meet every row, and its ratio to the baseline
 GOAL_RATIO = 5
 
@@ -832,7 +833,17 @@ def record(budget, workers, seeds=RECORD_SEEDS, start=START, path=RECORD, log=pr
                                         search.budget.used, held))
     minutes = (time.monotonic() - began) / 60
     text = record_text(outcomes, budget, command, datetime.date.today().isoformat(), minutes, workers)
-    Path(path).write_text(text)
+
+    # written beside and then moved, so that a failed write leaves the old record whole
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    except OSError as error:
+        if partial.is_file():
+            partial.unlink()
+        raise SearchError(f"cannot write the record {path}: {error.strerror or error}") from None
     log(f"wrote {path}")
     return outcomes
 
@@ -845,20 +856,30 @@ def main(argv=None):
     parser.add_argument("--random", action="store_true", help="draw candidates at random from the whole space")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--start", default=str(START), help="design record to start from")
-    parser.add_argument("--out", default=str(OUT), help="where the chosen design is written")
-    parser.add_argument("--cache", default=str(CACHE), help="SQLite file of finished runs")
+    parser.add_argument("--out", type=cli.output_file, default=str(OUT), help="where the chosen design is written")
+    parser.add_argument("--cache", type=cli.output_file, default=str(CACHE), help="SQLite file of finished runs")
     parser.add_argument("--record", action="store_true",
                         help=f"run both methods over {RECORD_SEEDS} seeds and write {RECORD.relative_to(ROOT)}")
-    parser.add_argument("--record-out", default=str(RECORD))
+    parser.add_argument("--record-out", type=cli.output_file,
+                        help=f"where the record is written (default {RECORD.relative_to(ROOT)}, "
+                             f"at --budget {RECORD_BUDGET} only)")
     args = parser.parse_args(argv)
     if args.budget < 1:
         parser.error("--budget must be at least 1")
     if not 1 <= args.workers <= (os.cpu_count() or 1):
         parser.error(f"--workers must be from 1 to {os.cpu_count()}")
+    if args.record and args.record_out is None and args.budget != RECORD_BUDGET:
+        parser.error(f"--record at --budget {args.budget} would replace {RECORD.relative_to(ROOT)}, the record "
+                     f"of --budget {RECORD_BUDGET} over {RECORD_SEEDS} seeds; give --record-out FILE")
+    written = ("--record-out", args.record_out or RECORD) if args.record else ("--out", args.out)
+    try:
+        cli.probe_file(written[1])
+    except OSError as error:
+        parser.error(f"argument {written[0]}: cannot write {written[1]}: {error.strerror or error}")
 
     try:
         if args.record:
-            record(args.budget, args.workers, start=args.start, path=args.record_out)
+            record(args.budget, args.workers, start=args.start, path=args.record_out or RECORD)
             return 0
         command = f"python3 -m lacon search --budget {args.budget} --seed {args.seed}" + \
                   (" --random" if args.random else "")
@@ -874,7 +895,8 @@ def main(argv=None):
                   "nothing written", file=sys.stderr)
             return 1
         write_chosen(search, args.out, command)
-    except (SearchError, CacheError, records.DesignError, corners.CornerError, kit.KitError) as error:
+    except (SearchError, CacheError, records.DesignError, corners.CornerError, hand.HandError,
+            kit.KitError) as error:
         print(f"lacon search: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.out}")

@@ -39,7 +39,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lacon import bins, kit
+from lacon import bins, cli, kit
 from lacon.kit import KitError
 
 FORMAT = 1
@@ -69,6 +69,10 @@ _CORNER_RE = re.compile(r"^[a-z][a-z0-9_]*$")
 
 class TableError(RuntimeError):
     """A table is missing, garbled, or does not hold what was asked for."""
+
+
+class TableFileError(TableError):
+    """A table file is missing, empty, garbled or of another format, so no lookup in it can succeed."""
 
 
 # ---------------------------------------------------------------- NAMES
@@ -351,6 +355,24 @@ def _values(text, what):
     return values
 
 
+def _keep_wider(corner, temp, out, points, vgs, vds_values, vsb_values):
+    """Refuse to replace a table file that was run over a point or a grid value that this run
+    leaves out. A file that can't be read is no table, so it may be replaced."""
+    try:
+        target, _, header = _checked(corner, temp, out)
+    except TableFileError:
+        return
+    left_out = [p for p in swept_points(header) if not any(_same_point(p, q) for q in points)]
+    axes = [(name, [v for v in header[name] if not np.isclose(given, v, rtol=0, atol=GRID_TOL_V).any()])
+            for name, given in (("vgs", np.asarray(vgs)), ("vds", np.asarray(vds_values, dtype=float)),
+                                ("vsb", np.asarray(vsb_values, dtype=float)))]
+    lost = [f"{len(left_out)} of its {len(swept_points(header))} points"] if left_out else []
+    lost += [f"{len(values)} of its {name.upper()} values" for name, values in axes if values]
+    if lost:
+        raise TableError(f"{target} was run over {' and '.join(lost)} that this run leaves out, so it is kept; "
+                         f"remove it or give another --out")
+
+
 def build(out="build/tables", points=None, corners=bins.CORNERS, temps=TEMPS, workers=WORKERS,
           vgs_step=VGS_STEP, vds_values=VDS_VALUES, vsb_values=VSB_VALUES, report=None):
     """Write one table file per corner and temperature; returns the paths.
@@ -370,7 +392,13 @@ def build(out="build/tables", points=None, corners=bins.CORNERS, temps=TEMPS, wo
     for corner in corners:
         if not _CORNER_RE.match(corner):
             raise TableError(f"cannot use corner name {corner!r}")
-    Path(out).mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        for temp in temps:
+            _keep_wider(corner, temp, out, points, vgs, vds_values, vsb_values)
+    try:
+        Path(out).mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        raise TableError(f"cannot make the table folder {out}: {exc.strerror or exc}") from None
     jobs = [{"points": points, "corner": corner, "temp": float(temp), "out": str(out),
              "vgs": vgs, "vgs_step": vgs_step, "vds": tuple(vds_values), "vsb": tuple(vsb_values),
              "library": str(library)} for corner in corners for temp in temps]
@@ -381,7 +409,7 @@ def build(out="build/tables", points=None, corners=bins.CORNERS, temps=TEMPS, wo
         for job, future in zip(jobs, futures):
             try:
                 path, cpu, dropped = future.result()
-            except TableError as exc:
+            except (TableError, OSError) as exc:
                 failures.append(str(exc))
                 continue
             written.append(path)
@@ -399,8 +427,8 @@ def build(out="build/tables", points=None, corners=bins.CORNERS, temps=TEMPS, wo
 def main(argv):
     parser = argparse.ArgumentParser(prog="lacon tables",
                                      description="gm/ID tables of the characterised points")
-    parser.add_argument("--out", default="build/tables")
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--out", type=cli.output_folder, default="build/tables")
+    parser.add_argument("--workers", type=cli.positive_int, default=WORKERS)
     parser.add_argument("--corners", default=",".join(bins.CORNERS))
     parser.add_argument("--temps", default=",".join(f"{t:g}" for t in TEMPS))
     parser.add_argument("--points", help="model:w:l,... (default: every characterised point)")
@@ -425,7 +453,7 @@ def main(argv):
                       _values(args.vds_values, "VDS values"), _values(args.vsb_values, "VSB values"),
                       report=print)
     except (TableError, KitError) as exc:
-        print(f"tables: {exc}", file=sys.stderr)
+        print(f"lacon tables: {exc}", file=sys.stderr)
         return 1
     wall = time.monotonic() - start_wall
     cpu = 0.0
@@ -443,18 +471,22 @@ def _file_key(path):
     try:
         stat = path.stat()
     except OSError:
-        raise TableError(f"no table {path}, run `python3 -m lacon tables`") from None
+        raise TableFileError(f"no table {path}, run `python3 -m lacon tables`") from None
+    if not path.is_file():
+        raise TableFileError(f"{path} is not a table file")
     return str(path.resolve()), stat.st_mtime_ns, stat.st_size
 
 
 def _garbled(path, what):
-    return TableError(f"{path}: garbled table file: {what}")
+    return TableFileError(f"{path}: garbled table file: {what}")
 
 
 @lru_cache(maxsize=64)
 def _header(key):
     """Metadata of one table file; the key holds its size and time, so a rewrite is read anew."""
     path = Path(key[0])
+    if key[2] == 0:
+        raise _garbled(path, "the file is empty")
     names = ("format", "corner", "temp", "models", "w", "l", "quantities", "vgs", "vds", "vsb",
              "rejected_models", "rejected_w", "rejected_l", "rejected_reasons")
     try:
@@ -472,8 +504,8 @@ def _header(key):
     except (OSError, ValueError, TypeError, KeyError, EOFError, zipfile.BadZipFile) as exc:
         raise _garbled(path, exc) from None
     if fmt != FORMAT or quantities != QUANTITIES:
-        raise TableError(f"{path}: table format {fmt} or its quantities are not what this "
-                         f"LACON reads, run `python3 -m lacon tables`")
+        raise TableFileError(f"{path}: table format {fmt} or its quantities are not what this "
+                             f"LACON reads, run `python3 -m lacon tables`")
     count = len(header["models"])
     if header["w"].shape != (count,) or header["l"].shape != (count,) \
             or any(f"point_{index}" not in keys for index in range(count)):
@@ -507,14 +539,39 @@ def _point_data(key, index):
     return arrays
 
 
-def load(model, w, l, corner, temp, folder="build/tables"):
-    """The table of one characterised point at one corner and temperature."""
+def _checked(corner, temp, folder):
+    """(path, key, header) of the table file of one corner and temperature."""
     path = table_path(corner, temp, folder)
     key = _file_key(path)
     header = _header(key)
     if header["corner"] != corner or abs(header["temp"] - float(temp)) > 1e-6:
-        raise TableError(f"{path}: holds {header['corner']} {header['temp']:g} C, "
-                         f"not {corner} {float(temp):g} C")
+        raise TableFileError(f"{path}: holds {header['corner']} {header['temp']:g} C, "
+                             f"not {corner} {float(temp):g} C")
+    return path, key, header
+
+
+def _same_point(a, b):
+    tolerance = bins.TOL_UM + 1e-9
+    return a[0] == b[0] and abs(a[1] - b[1]) <= tolerance and abs(a[2] - b[2]) <= tolerance
+
+
+def swept_points(header):
+    """Every point that a table file was run over: those it holds and those the kit rejected."""
+    return [(m, float(w), float(l)) for m, w, l in zip(header["models"], header["w"], header["l"])] \
+        + [(m, w, l) for m, w, l, _ in header["rejected"]]
+
+
+def missing_points(points, corner, temp, folder="build/tables"):
+    """(path, points) of the points that the table file of one corner and temperature was not run
+    over. TableFileError when the file is missing or can't be read."""
+    path, _, header = _checked(corner, temp, folder)
+    swept = swept_points(header)
+    return path, [p for p in points if not any(_same_point(p, q) for q in swept)]
+
+
+def load(model, w, l, corner, temp, folder="build/tables"):
+    """The table of one characterised point at one corner and temperature."""
+    path, key, header = _checked(corner, temp, folder)
     tolerance = bins.TOL_UM + 1e-9
     for index, (held_model, held_w, held_l) in enumerate(zip(header["models"], header["w"], header["l"])):
         if held_model == model and abs(held_w - w) <= tolerance and abs(held_l - l) <= tolerance:

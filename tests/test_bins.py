@@ -35,6 +35,13 @@ def test_nfet_points_exactly():
     assert bins.points("nfet_01v8_lvt") == sorted(want)
 
 
+def test_kit_points_keep_the_short_channels():
+    nfet, pfet = bins.kit_points("nfet_01v8_lvt"), bins.kit_points("pfet_01v8_lvt")
+    assert (len(nfet), len(pfet)) == (38, 40)
+    assert (1.0, 0.15) in nfet and (3.01, 0.15) in nfet and min(l for _, l in pfet) == 0.35
+    assert [p for p in nfet if p[1] >= 0.35] == bins.points("nfet_01v8_lvt")
+
+
 def test_points_are_sorted_and_not_short():
     for model in bins.MODELS:
         pts = bins.points(model)
@@ -403,6 +410,8 @@ def test_case_netlists_pass(name):
     "W=5 L=2// a comment",
     "W=5 L=2 // a comment",
     "W=4.999 L=2.001",
+    "W=1 L=0.15",                            # a kit point, refused only by least_l
+    "W=3.01 L=0.15",
 ])
 def test_device_passes(tmp_path, params):
     assert check(tmp_path, device(params)) == []
@@ -423,13 +432,13 @@ def test_device_passes(tmp_path, params):
     ("W=4.99 L=2 // W=5", "W=4.99 L=2 is not a characterised point"),
     ("W=5 L=2$glued", "cannot read length"),         # ngspice rejects it too
     ("W=5 L=2 mf=2", "mf=2, must be 1"),
-    ("W=1 L=0.15", "not a characterised point"),
+    ("W=2 L=0.15", "not a characterised point"),
     ("W=3 L=1.5", "not a characterised point"),
     ("W=5 L=2 m=2", "m=2, must be 1"),
     ("W=5 L=2 M=2", "m=2, must be 1"),
     ("W=5 L=2 mult=2", "mult=2, must be 1"),
-    ("W=5 L=2 nf=2", "nf=2, must be 1"),
-    ("W=5 L=2 NF=2", "nf=2, must be 1"),
+    ("W=10 L=2 nf=2", "nf=2, must be 1"),
+    ("W=10 L=2 NF=2", "nf=2, must be 1"),
     ("W=5 L=2 m=0.5", "m=0.5, must be 1"),
     ("W=5 L=2 m='2'", "must be 1"),
     ("L=2", "no W given"),
@@ -477,11 +486,20 @@ def test_local_subckt_instance_passes(tmp_path):
     assert check(tmp_path, text) == []
 
 
-def test_local_subckt_named_like_a_fet_fails(tmp_path):
-    text = (".subckt my_fet d g s b\n" + f"XM1 d g s b {NFET} W=1 L=4\n" + ".ends\n"
-            "XA d g s b my_fet\n")
+def test_local_subckt_named_like_a_fet_is_followed(tmp_path):
+    text = ".subckt my_fet d g s b\n" + f"XM1 d g s b {NFET} W=1 L=4\n" + ".ends\nXA d g s b my_fet\n"
+    assert check(tmp_path, text) == []
+    problems = check(tmp_path, text.replace("W=1 L=4", "W=1 L=4.01"))
+    assert len(problems) == 1 and problems[0].endswith(":2: XM1: nfet_01v8_lvt W=1 L=4.01 "
+                                                       "is not a characterised point"), problems
+
+
+@pytest.mark.parametrize("name", ["my_fet", f"{NFET}_AB12CD"])
+def test_local_subckt_named_like_a_fet_without_a_device_fails(tmp_path, name):
+    text = f".subckt {name} d g s b\nR1 d s 1k\n.ends\nXA d g s b {name}\n"
     problems = check(tmp_path, text)
-    assert len(problems) == 1 and "unknown model my_fet" in problems[0], problems
+    assert len(problems) == 1 and f"unknown model {name}, a subcircuit of the deck that holds no device" \
+        in problems[0], problems
 
 
 def test_local_subckt_instance_with_m_fails(tmp_path):
@@ -550,11 +568,28 @@ def test_terminal_count(tmp_path, line, message):
     assert len(problems) == 1 and message in problems[0], problems
 
 
-@pytest.mark.parametrize("text", ["", "* only a comment\n\n", ".subckt t a b\nR1 a b 1k\n.ends\n",
+@pytest.mark.parametrize("text", ["* only a comment\n\n", ".subckt t a b\nR1 a b 1k\n.ends\n",
                                   "Miller OTA testbench\n", "pair bench\n.end\n"])
 def test_netlist_without_devices_fails(tmp_path, text):
     problems = check(tmp_path, text)
     assert len(problems) == 1 and "no devices" in problems[0], problems
+
+
+@pytest.mark.parametrize("text", ["", "\n \n\t\n", "\ufeff"])
+def test_empty_netlist_says_so(tmp_path, text):
+    assert check(tmp_path, text) == [f"{tmp_path / 't.spice'}: the netlist is empty"]
+
+
+def test_empty_case_says_so():
+    assert bins.check_netlist(CASES / "empty.spice") == [f"{CASES / 'empty.spice'}: the netlist is empty"]
+
+
+def test_empty_included_file_is_noted(tmp_path):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "t.spice").write_text(f".include cells.spice\nXM1 d g s b {NFET} W=5 L=2\n")
+    problems, notes = bins._check(tmp_path / "t.spice")
+    assert problems == [] and notes == [f"{tmp_path / 't.spice'}:1: note: the included file "
+                                        f"{tmp_path / 'cells.spice'} is empty"]
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -567,6 +602,147 @@ def test_unreadable_netlist_fails(tmp_path):
     for path in (tmp_path, tmp_path / "binary.spice"):
         problems = bins.check_netlist(path)
         assert len(problems) == 1 and "cannot read" in problems[0], problems
+
+
+# ---------------------------------------------------------------- short channels, fingers and device cells
+
+def test_short_kit_points_pass_without_least_l():
+    assert bins.check_netlist(CASES / "short_channel.spice") == []
+
+
+def test_short_kit_points_fail_with_least_l():
+    path = CASES / "short_channel.spice"
+    below = "is a characterised point, but its L is below the least L of 0.35 um that --least-l sets"
+    assert bins.check_netlist(path, least_l=0.35) == [f"{path}:3: XM1: nfet_01v8_lvt W=1 L=0.15 {below}",
+                                                      f"{path}:4: XM2: nfet_01v8_lvt W=0.42 L=0.18 {below}"]
+
+
+@pytest.mark.parametrize("line, least_l, message", [
+    (f"XM1 d g s b {PFET} W=0.42 L=0.35", 0.35, None),
+    (f"XM1 d g s b {PFET} W=0.42 L=0.3495", 0.35, None),        # within 1 nm
+    (f"XM1 d g s b {NFET} W=1 L=0.25", 0.25, None),
+    (f"XM1 d g s b {NFET} W=1 L=0.25", 0.3, "W=1 L=0.25 is a characterised point, but its L is below "
+                                             "the least L of 0.3 um"),
+    (f"XM1 d g s b {NFET} W=2 L=0.15", 0.35, "W=2 L=0.15 is not a characterised point"),
+    (f"XM1 d g s b {NFET} W=2 L=0.15", None, "W=2 L=0.15 is not a characterised point"),
+    (f"XM1 d g s b {NFET} W=2 L=0.15 nf=2", 0.35, "finger W=1 L=0.15 (W=2 over nf=2) is a characterised point"),
+    ("XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 L=0.2", 0.35, None),     # MOS only
+])
+def test_least_l(tmp_path, line, least_l, message):
+    path = tmp_path / "t.spice"
+    path.write_text(line + "\n")
+    problems = [p for p in bins.check_netlist(path, least_l=least_l) if "nf=2, must be 1" not in p]
+    if message is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and message in problems[0], problems
+
+
+def test_finger_width_is_quoted():
+    path = CASES / "fingers.spice"
+    assert bins.check_netlist(path) == [
+        f"{path}:3: XM1: nf=2, must be 1",
+        f"{path}:4: XM2: nf=2, must be 1",
+        f"{path}:4: XM2: nfet_01v8_lvt finger W=2.5 L=2 (W=5 over nf=2) is not a characterised point"]
+
+
+def test_magic_device_cells_are_followed():
+    path = CASES / "magic_hierarchy.spice"
+    assert bins.check_netlist(path) == [] and bins.check_netlist(path, least_l=0.35) == []
+
+
+def test_device_inside_a_magic_cell_is_judged(tmp_path):
+    path = tmp_path / "magic_hierarchy.spice"
+    shutil.copy(CASES / path.name, path)
+    edit(path, "ps=2.58 w=1 l=4", "ps=2.58 w=1 l=0.15")
+    assert bins.check_netlist(path) == []
+    assert bins.check_netlist(path, least_l=0.35) == [
+        f"{path}:10: X0: nfet_01v8_lvt W=1 L=0.15 is a characterised point, but its L is below "
+        "the least L of 0.35 um that --least-l sets"]
+    edit(path, "w=1 l=0.15", "w=1.5 l=0.15")
+    assert bins.check_netlist(path) == [f"{path}:10: X0: nfet_01v8_lvt W=1.5 L=0.15 is not a characterised point"]
+
+
+def test_unknown_model_inside_a_device_cell_fails(tmp_path):
+    path = tmp_path / "magic_hierarchy.spice"
+    shutil.copy(CASES / path.name, path)
+    edit(path, "sky130_fd_pr__nfet_01v8_lvt ad=0.29", "sky130_fd_pr__nfet_01v8 ad=0.29")
+    problems = bins.check_netlist(path)
+    assert len(problems) == 1 and problems[0].startswith(f"{path}:10: X0: unknown model sky130_fd_pr__nfet_01v8 "), \
+        problems
+
+
+def test_parameters_pass_down():
+    path = CASES / "magic_parameters.spice"
+    assert bins.check_netlist(path) == [] and bins.check_netlist(path, least_l=0.35) == []
+
+
+def test_off_bin_instance_is_named(tmp_path):
+    path = tmp_path / "magic_parameters.spice"
+    shutil.copy(CASES / path.name, path)
+    edit(path, "_1 d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt_AB12CD w=5 l=2",
+         "_1 d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt_AB12CD w=5.01 l=2")
+    assert bins.check_netlist(path) == [f"{path}:4: X0: nfet_01v8_lvt W=5.01 L=2 is not a characterised point "
+                                        "(in instance Xsky130_fd_pr__nfet_01v8_lvt_AB12CD_1)"]
+
+
+def test_defaults_of_a_cell_that_is_not_placed(tmp_path):
+    problems = check(tmp_path, f".subckt cell d g s b w=1 l=0.15\nX0 d g s b {NFET} w={{w}} l={{l}}\n.ends\n")
+    assert problems == []
+    problems = bins.check_netlist(tmp_path / "t.spice", least_l=0.35)
+    assert len(problems) == 1 and problems[0].endswith("(with the defaults of cell)"), problems
+
+
+@pytest.mark.parametrize("inner, outer, ok", [
+    ("w={w} l={l}", "w=5 l=2", True),
+    ("w={w} l={l}", "w=5.01 l=2", False),
+    ("w='w/2' l={l}", "w=10 l=2", True),
+    ("w={2*(w+1)} l={ l }", "w=1.5 l=2", True),
+    ("w={w} l={l}", "w={wn} l=2", True),               # wn of the .param line
+    ("w={w} l={l}", "w='wn+1' l=2", False),
+    ("w={w} l={l}", "l=2", False),                      # the default w of 2
+    ("w={w} l={l}", "w=1 l=2", True),
+    ("w={w} l={lx}", "w=5 l=2", False),                 # no parameter lx
+    ("w={w} l={l/0}", "w=5 l=2", False),
+    ("w={w} l={l}", "w=5 l={max(2,1)}", False),         # functions are not read
+])
+def test_parameter_values(tmp_path, inner, outer, ok):
+    text = (f".param wn=5\n.subckt cell d g s b w=2 l=1\nX0 d g s b {NFET} {inner}\n.ends\n"
+            f".subckt top d g s b\nXA d g s b cell {outer}\n.ends\n")
+    problems = check(tmp_path, text)
+    assert (problems == []) is ok, problems
+    if not ok:
+        assert len(problems) == 1 and problems[0].endswith("(in instance XA)"), problems
+
+
+def test_parameters_pass_through_two_levels(tmp_path):
+    text = (f".subckt leaf d g s b w=1 l=1\nX0 d g s b {NFET} w={{w}} l={{l}}\n.ends\n"
+            ".subckt mid d g s b wm=1\nXL d g s b leaf w={wm} l=4\n.ends\n"
+            ".subckt top d g s b\nXM d g s b mid wm=3\nXN d g s b mid wm=3.5\n.ends\n")
+    problems = check(tmp_path, text)
+    assert len(problems) == 1 and problems[0].endswith(
+        ":2: X0: nfet_01v8_lvt W=3.5 L=4 is not a characterised point (in instance XN.XL)"), problems
+
+
+def test_cell_that_places_itself_fails(tmp_path):
+    text = f".subckt a d\nXM1 d d d d {NFET} W=5 L=2\nXB d b\n.ends\n.subckt b d\nXA d a\n.ends\n"
+    problems = check(tmp_path, text)
+    assert len(problems) == 1 and problems[0].endswith(":6: XA: a places itself"), problems
+
+
+def test_deep_hierarchy_fails(tmp_path):
+    depth = bins.HIERARCHY_DEPTH + 2
+    cells = [f".subckt c{n} d\nX{n} d c{n + 1}\n.ends\n" for n in range(depth)]
+    problems = check(tmp_path, "".join(cells) + f".subckt c{depth} d\nXM1 d d d d {NFET} W=5 L=2\n.ends\n")
+    assert len(problems) == 1 and "nest deeper than 64 levels" in problems[0], problems
+
+
+def test_cell_placed_many_times_is_walked_once_a_parameter_set(tmp_path):
+    # 20 levels of 4 instances each would be 4**20 walks without it
+    cells = [f".subckt c{n} d\n" + "".join(f"X{k} d c{n + 1}\n" for k in range(4)) + ".ends\n" for n in range(20)]
+    text = "".join(cells) + f".subckt c20 d\nXM1 d d d d {NFET} W=4.99 L=2\n.ends\n"
+    problems = check(tmp_path, text)
+    assert len(problems) == 1 and "W=4.99 L=2 is not a characterised point" in problems[0], problems
 
 
 # ---------------------------------------------------------------- includes and libraries
@@ -851,7 +1027,7 @@ def test_cli_passes(capsys):
 @pytest.mark.parametrize("order", [0, 1])
 def test_cli_fails_on_any_bad_netlist(tmp_path, capsys, order):
     bad = tmp_path / "bad.spice"
-    bad.write_text(f"XM1 d g s b {NFET} W=2.04 L=6.0\nXM2 d g s b {NFET} W=5 L=2 nf=2\n")
+    bad.write_text(f"XM1 d g s b {NFET} W=2.04 L=6.0\nXM2 d g s b {NFET} W=10 L=2 nf=2\n")
     paths = [str(CASES / "schematic.spice"), str(bad)]
     if order:
         paths.reverse()
@@ -868,3 +1044,51 @@ def test_cli_fails_on_missing_netlist(tmp_path):
 
 def test_cli_fails_on_no_netlist():
     assert cli.main(["check", "bins"]) != 0
+
+
+def test_cli_least_l(capsys):
+    path = str(CASES / "short_channel.spice")
+    assert cli.main(["check", "bins", path]) == 0
+    capsys.readouterr()
+    for argv in (["--least-l", "0.35", path], [path, "--least-l=0.35"]):
+        assert cli.main(["check", "bins", *argv]) == 1
+        out = capsys.readouterr().out.splitlines()
+        assert len(out) == 2 and all("below the least L of 0.35 um that --least-l sets" in line for line in out)
+    assert cli.main(["check", "bins", "--least-l", "0.35", str(CASES / "schematic.spice")]) == 0
+    assert capsys.readouterr().out.endswith("ok, every device on a characterised point with L of at least 0.35 um\n")
+
+
+@pytest.mark.parametrize("argv", [["--least-l", "abc"], ["--least-l", "0"], ["--least-l", "-0.35"],
+                                  ["--least-l", "nan"], ["--least-l", "inf"], ["--least-l="], ["--least-l"]])
+def test_cli_refuses_a_bad_least_l(capsys, argv):
+    assert cli.main(["check", "bins", str(CASES / "schematic.spice"), *argv]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.splitlines()[-1].startswith("lacon check bins: --least-l takes")
+
+
+@pytest.mark.parametrize("argv, names", [([], "no netlist given"), (["--least"], "unknown option --least"),
+                                         (["-x", "a.spice"], "unknown option -x")])
+def test_cli_refuses_bad_arguments(capsys, argv, names):
+    assert cli.main(["check", "bins", *argv]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.splitlines()[-1] == f"lacon check bins: {names}"
+
+
+def test_cli_empty_netlist(capsys):
+    assert cli.main(["check", "bins", str(CASES / "empty.spice")]) == 1
+    assert capsys.readouterr().out.splitlines() == [f"{CASES / 'empty.spice'}: the netlist is empty"]
+
+
+@pytest.mark.parametrize("text", [
+    "", "\x00", f"XM1 d g s b {NFET} W={{1/0}} L=2\n", f"XM1 d g s b {NFET} W={{{'(' * 300}1{')' * 300}}} L=2\n",
+    f"XM1 d g s b {NFET} W={{{'1+' * 90}1}} L=2\n", f"XM1 d g s b {NFET} W='1e999*1e999' L=2\n",
+    ".subckt a d w=\n.ends\nXA d a w={w\n", ".param\n.param =\nXA d a\n", ".subckt\n",
+    "XA d a\n.subckt a d\nXA d a\n.ends\n",
+    f"XM1 d g s b {NFET} W=5 L=2 nf={{0}}\n", f"XM1 d g s b {NFET} W=5 L=2 nf=-1\n", "X\n", "+\n", ".ends\n",
+])
+def test_cli_ends_bad_input_with_a_line_naming_the_file(tmp_path, capsys, text):
+    path = tmp_path / "bad.spice"
+    path.write_bytes(text.encode())
+    assert cli.main(["check", "bins", str(path)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out and out[-1].startswith(f"{path}:"), out

@@ -248,6 +248,74 @@ def test_no_arguments_is_usage_error(capsys):
     assert rings.main([]) == 2
 
 
+def test_directory_fails_as_a_directory(tmp_path, capsys):
+    code, out = run(capsys, str(tmp_path))
+    assert code == 1
+    assert out == f"{tmp_path}: is a directory, not a GDS file\n"
+
+
+def test_empty_file_fails_as_empty(tmp_path, capsys):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    code, out = run(capsys, str(path))
+    assert code == 1
+    assert out == f"{path}: file is empty\n"
+
+
+def test_fifo_fails_as_not_a_regular_file(tmp_path, capsys):
+    path = tmp_path / "pipe.gds"
+    os.mkfifo(path)
+    code, out = run(capsys, str(path))
+    assert code == 1 and "is not a regular file" in out
+
+
+@pytest.mark.parametrize("content", [b"\x00\x06\x00\x02\x02\x58", b"\x1f\x8b\x08"],
+                         ids=["header_only", "cut_gzip"])
+def test_stub_stream_fails_in_one_line(tmp_path, capsys, content):
+    path = tmp_path / "stub.gds"
+    path.write_bytes(content)
+    code, out = run(capsys, str(path))
+    assert code == 1
+    assert out.count("\n") == 1 and out.startswith(f"{path}: cannot read layout")
+
+
+def test_layout_with_no_cells_fails(tmp_path, capsys):
+    code, out = run(capsys, write(new_layout(), tmp_path / "t.gds"))
+    assert code == 1 and "no cells" in out
+
+
+@pytest.mark.parametrize("argv, named", [
+    ([], "no GDS file given"),
+    (["--top"], "--top needs a cell name"),
+    (["--top=", "t.gds"], "--top needs a cell name"),
+    (["--bogus", "t.gds"], "unknown option --bogus"),
+])
+def test_bad_arguments_end_in_one_line_naming_them(capsys, argv, named):
+    code = rings.main(argv)
+    captured = capsys.readouterr()
+    assert code == 2
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and named in lines[0] and "usage:" in lines[0]
+
+
+def test_path_after_double_dash_is_a_file(capsys):
+    code, out = run(capsys, "--", "-odd.gds")
+    assert code == 1 and out == "-odd.gds: no such file\n"
+
+
+def test_bad_inputs_from_the_command_line_give_no_traceback(tmp_path):
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    paths = [str(tmp_path), str(empty), str(tmp_path / "absent.gds")]
+    result = subprocess.run([sys.executable, "-m", "lacon", "check", "rings", *paths],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1, result.stderr
+    assert "Traceback" not in result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(": ")[0] for line in lines] == paths
+
+
 # --- ring faults ---------------------------------------------------------------
 
 def test_pair_without_ring_fails(tmp_path, capsys):
@@ -668,11 +736,67 @@ def test_layout_with_no_pair_is_nothing_to_check(tmp_path, capsys, case):
     assert "nothing to check" in out
 
 
-@pytest.mark.xfail(strict=True, reason="a pair whose sides sit on two diffusions, sources joined "
-                   "on metal only, is not found: pairs are two transistors on one shared source diffusion")
+# CLASS 5: pairs are found by their connectivity, whatever their diffusions.
+
 def test_pair_on_two_diffusions_is_found(tmp_path, capsys):
     code, out = check(cases.split_source(), capsys, tmp_path)
     assert code != 0, out
+    assert "top at (0.000, 0.000)" in out and "is not inside any closed tap ring" in out
+
+
+def test_pair_of_two_separate_devices_in_one_ring_passes(tmp_path, capsys):
+    code, out = check(cases.separate_devices("one"), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_pair_of_two_devices_each_in_its_own_ring_fails(tmp_path, capsys):
+    code, out = check(cases.separate_devices("each"), capsys, tmp_path)
+    assert code != 0, out
+    assert "NMOS pair has its devices in 2 separate tap rings" in out
+
+
+def test_unit_finger_array_without_ring_is_found(tmp_path, capsys):
+    code, out = check(cases.unit_array(), capsys, tmp_path)
+    assert code != 0, out
+    problems = [line for line in out.splitlines() if "tap ring" in line]
+    assert len(problems) == 1, out
+    assert "top at (0.000, 0.000)" in problems[0] and "is not inside any closed tap ring" in problems[0]
+
+
+def test_unit_finger_array_in_ring_passes(tmp_path, capsys):
+    code, out = check(cases.unit_array(ringed=True), capsys, tmp_path)
+    assert code == 0, out
+
+
+# CLASS 6: poly under the resistor marker (66/13) is no wire.
+
+def test_pair_with_gates_joined_by_a_poly_resistor_is_found(tmp_path, capsys):
+    code, out = check(cases.gate_resistor(), capsys, tmp_path)
+    assert code != 0, out
+    assert "top at (0.000, 0.000)" in out and "is not inside any closed tap ring" in out
+
+
+def test_ringed_pair_with_gates_joined_by_a_poly_resistor_passes(tmp_path, capsys):
+    code, out = check(cases.gate_resistor(ringed=True, beside=False), capsys, tmp_path)
+    assert code == 0, out
+
+
+# CLASS 7: a ring may hold its pair in several holes.
+
+def test_pair_in_two_rows_split_by_a_tap_bar_passes(tmp_path, capsys):
+    code, out = check(cases.two_rows("bar"), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_pair_in_two_rows_of_a_plain_ring_passes(tmp_path, capsys):
+    code, out = check(cases.two_rows("plain"), capsys, tmp_path)
+    assert code == 0, out
+
+
+def test_pair_with_one_row_outside_its_ring_fails(tmp_path, capsys):
+    code, out = check(cases.two_rows("top"), capsys, tmp_path)
+    assert code != 0, out
+    assert "crosses its tap ring" in out
 
 
 # the built test cells, drawn by Magic from lacon/cells.py

@@ -1,5 +1,6 @@
-"""The layouts on which `lacon check rings` once printed "ok" wrongly, by the
-issue's class numbers, and the near cases that must keep passing.
+"""The layouts on which `lacon check rings` once printed "ok" wrongly or gave
+a false reason, by the issue's class numbers, and the near cases that must
+keep their verdict.
 
 Each function returns a klayout.db Layout with one top cell named "top"."""
 
@@ -153,11 +154,12 @@ def lone_transistor():
     return layout
 
 
+# CLASS 5: pairs drawn as separate devices or unit fingers joined on metal.
+
+
 def split_source():
     """A ringed pair and, beside it with no ring, a pair whose two sides sit
-    on two diffusions with their sources joined on met1 only.  (A listed miss:
-    the check asks for one shared source diffusion, so it does not see the
-    second pair.)"""
+    on two diffusions with their sources joined on met1 only."""
     layout = draw.new_layout()
     top = layout.create_cell("top")
     draw.ringed_pair(layout, top, -20, 0)
@@ -165,4 +167,144 @@ def split_source():
     b = draw.pair(layout, top, a.diff[2] + 1.0, 0, owners="BB")
     w = a.diff[3]
     draw.paint(layout, top, draw.MET1, draw.box(a.diff[2] - 1.0, w + 0.9, b.diff[0] + 1.0, w + 1.2))
+    return layout
+
+
+def separate_devices(rings="one"):
+    """The two sides of a pair drawn as two devices, cells m1 and m2 side by
+    side, their sources joined on met2 over the top.  rings: "one" round
+    both, "each" round each device on its own."""
+    layout = draw.new_layout()
+    top = layout.create_cell("top")
+    cells = [layout.create_cell("m1"), layout.create_cell("m2")]
+    a = draw.pair(layout, cells[0], owners="AA")
+    draw.pair(layout, cells[1], owners="BB")
+    length, w = a.diff[2], a.diff[3]
+    step = length + (1.0 if rings == "one" else 4.0)
+    for n, cell in enumerate(cells):
+        draw.place(top, cell, n * step, 0)
+    tail = (length / 2, w + 1.05)
+    draw.jumper(layout, top, tail[0] - 0.13, w + 0.9, tail[0] + step + 0.13, w + 1.2,
+                [tail, (tail[0] + step, tail[1])])
+    x1, y1, x2, y2 = a.extent
+    if rings == "one":
+        draw.ring(layout, top, draw.grown((x1, y1, x2 + step, y2), 0.6), kind="p")
+    else:
+        for n in range(2):
+            draw.ring(layout, top, draw.grown((x1 + n * step, y1, x2 + n * step, y2), 0.6), kind="p")
+    return layout
+
+
+def unit_array(ringed=False):
+    """A pair drawn as four two-finger units on diffusions of their own,
+    A B B A, their sources, drains and gates joined on metal and poly bars
+    along the row; ringed, or unringed beside a ringed pair 20 um left."""
+    layout = draw.new_layout()
+    top = layout.create_cell("top")
+    if not ringed:
+        draw.ringed_pair(layout, top, -20, 0)
+    units, x = [], 0.0
+    for owner in "ABBA":
+        units.append((owner, draw.pair(layout, top, x, 0, owners=owner * 2, dummies=False)))
+        x = units[-1][1].diff[2] + 0.6
+    w = units[0][1].diff[3]
+
+    def span(owner):
+        diffs = [drawn.diff for name, drawn in units if owner in (None, name)]
+        return diffs[0][0], diffs[-1][2]
+
+    left, right = span(None)
+    draw.paint(layout, top, draw.MET1, draw.box(left, w + 0.9, right, w + 1.2))      # tail
+    left, right = span("A")
+    draw.paint(layout, top, draw.MET1, draw.box(left, -1.2, right, -0.9))            # outp
+    draw.paint(layout, top, draw.POLY, draw.box(left, w + 0.35, right, w + 0.5))     # A gates
+    left, right = span("B")
+    draw.paint(layout, top, draw.MET2, draw.box(left, -1.8, right, -1.5))            # outn
+    draw.paint(layout, top, draw.POLY, draw.box(left, -0.65, right, -0.5))           # B gates
+    if ringed:
+        extents = [drawn.extent for _, drawn in units]
+        outline = (extents[0][0], min(e[1] for e in extents), extents[-1][2], max(e[3] for e in extents))
+        draw.ring(layout, top, draw.grown(outline, 0.6), kind="p")
+    return layout
+
+
+# CLASS 6: a poly resistor is no wire.
+
+
+def gate_resistor(ringed=False, beside=True):
+    """A pair whose A and B gates are joined through an xhigh_po resistor on
+    its left (an input termination), ringed with it or not; beside: a ringed
+    pair 20 um right as well."""
+    layout = draw.new_layout()
+    top = layout.create_cell("top")
+    if beside:
+        draw.ringed_pair(layout, top, 20, 0)
+    drawn = draw.pair(layout, top, a_pad=True, b_pad=True)
+    a, b = drawn.pads["A"], drawn.pads["B"]
+    resistor = (-2.0, b[1] - 0.1, -1.65, a[3] + 0.1)
+    draw.xhigh_po(layout, top, *resistor)
+    for pad in (a, b):
+        cy = (pad[1] + pad[3]) / 2
+        draw.paint(layout, top, draw.LI1, draw.box(resistor[0], cy - 0.085, pad[2], cy + 0.085))
+    if ringed:
+        x1, y1, x2, y2 = drawn.extent
+        outline = (resistor[0] - 0.2, min(y1, resistor[1] - 0.2), x2, max(y2, resistor[3] + 0.2))
+        draw.ring(layout, top, draw.grown(outline, 0.6), kind="p")
+    return layout
+
+
+# CLASS 7: a ring with a tap bar between two rows.
+
+
+def two_rows(ring="bar"):
+    """A pair in two rows, AABB over BBAA (the lower row flipped), the rows'
+    nets joined on met2 jumpers at the row ends.  ring: "bar" (a ring round
+    both rows with a strapped tap bar between them, two holes), "plain"
+    (the same ring without its bar) or "top" (a ring round the upper row
+    only, its lower side where the bar would be)."""
+    layout = draw.new_layout()
+    top = layout.create_cell("top")
+    rows = [layout.create_cell("row_top"), layout.create_cell("row_bottom")]
+    drawn = draw.pair(layout, rows[0], owners="AABB", a_pad=True, b_pad=True)
+    draw.pair(layout, rows[1], owners="BBAA", a_pad=True, b_pad=True)
+    low = -5.5
+    draw.place(top, rows[0])
+    draw.place(top, rows[1], 0, low, mirror=True)       # y goes to low - y
+
+    length, w = drawn.diff[2], drawn.diff[3]
+    a, b = drawn.pads["A"], drawn.pads["B"]
+    tail, outp, outn = w + 1.05, -1.05, -1.65           # bar centre lines, as draw.pair puts them
+    flip = lambda y: low - y
+
+    # tail on the left, round the outside of the rows
+    for y in (tail, flip(tail)):
+        draw.paint(layout, top, draw.MET1, draw.box(-1.2, y - 0.15, 0.8, y + 0.15))
+    draw.jumper(layout, top, -1.2, flip(tail) - 0.15, -0.94, tail + 0.15, [(-1.07, tail), (-1.07, flip(tail))])
+
+    # gates from their pads
+    cy = (b[1] + b[3]) / 2
+    draw.jumper(layout, top, -0.68, flip(b[3]), -0.42, b[3], [(-0.55, cy), (-0.55, flip(cy))])
+    cy = (a[1] + a[3]) / 2
+    for y1, y2 in ((a[1], a[3]), (flip(a[3]), flip(a[1]))):
+        draw.paint(layout, top, draw.MET1, draw.box(-1.83, y1, a[2], y2))
+    draw.jumper(layout, top, -1.83, flip(a[3]), -1.57, a[3], [(-1.7, cy), (-1.7, flip(cy))])
+
+    # drains on the right
+    for y in (outp, flip(outp)):
+        draw.paint(layout, top, draw.MET1, draw.box(1.575, y - 0.15, length + 1.2, y + 0.15))
+    draw.jumper(layout, top, length + 0.94, flip(outp) - 0.15, length + 1.2, outp + 0.15,
+                [(length + 1.07, outp), (length + 1.07, flip(outp))])
+    for y in (outn, flip(outn)):
+        draw.paint(layout, top, draw.MET2, draw.box(1.575, y - 0.15, length + 0.6, y + 0.15))
+    draw.paint(layout, top, draw.MET2, draw.box(length + 0.34, flip(outn) - 0.15, length + 0.6, outn + 0.15))
+
+    outline = top.dbbox()
+    x1, y1, x2, y2 = draw.grown((outline.left, outline.bottom, outline.right, outline.top), 0.6)
+    between = (drawn.extent[1] + flip(drawn.extent[1])) / 2 - 0.205   # the bar's lower edge
+    if ring == "top":
+        draw.ring(layout, top, (x1, between + 0.41, x2, y2), kind="p")
+    else:
+        draw.ring(layout, top, (x1, y1, x2, y2), kind="p")
+    if ring == "bar":
+        draw.bar(layout, top, (x1, y1, x2, y2), between, kind="p")
     return layout

@@ -12,6 +12,7 @@ DIFF, TAP, NWELL, DNWELL = (65, 20), (65, 44), (64, 20), (64, 18)
 POLY, LICON, LI1, MCON = (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA, MET2 = (68, 20), (68, 44), (69, 20)
 NSDM, PSDM = (93, 44), (94, 20)
+POLY_RES, URPM, NPC = (66, 13), (79, 20), (95, 20)
 
 CUT = 0.17              # licon and mcon
 PITCH = 0.34
@@ -134,6 +135,23 @@ def ring(layout, cell, hole, kind="p", width=0.41, well="full", missing=(), piec
         strap(layout, cell, hole, width, missing=missing, **strap_options)
 
 
+def bar(layout, cell, hole, y, kind="p", width=0.41):
+    """A strapped tap bar of `width` across hole at height y (its lower edge),
+    joined to the left and right sides of a ring of that width round hole."""
+    x1, _, x2, _ = hole
+    implant = PSDM if kind == "p" else NSDM
+    tap = box(x1 - width, y, x2 + width, y + width)
+    paint(layout, cell, TAP, tap)
+    paint(layout, cell, implant, tap.enlarged(125, 125))
+    cy = y + width / 2
+    left, right = x1 - width / 2, x2 + width / 2
+    cuts(layout, cell, LICON, left + PITCH, cy - CUT / 2, right - PITCH, cy + CUT / 2)
+    cuts(layout, cell, MCON, left + PITCH, cy - CUT / 2, right - PITCH, cy + CUT / 2)
+    li_half, m1_half = min(width, CUT + 0.16) / 2, min(width, CUT + 0.12) / 2
+    paint(layout, cell, LI1, box(left - li_half, cy - li_half, right + li_half, cy + li_half))
+    paint(layout, cell, MET1, box(left - m1_half, cy - m1_half, right + m1_half, cy + m1_half))
+
+
 def corner_pieces(hole, width, overlap):
     """Four tap sides of a ring around hole that meet as usual at three corners
     and, at the bottom left one, overlap in an `overlap` x `overlap` square
@@ -164,12 +182,13 @@ def row(owners, dummies=True):
 
 
 def pair(layout, cell, x=0.0, y=0.0, kind="n", w=1.0, l=0.5, owners="AABB", dummies=True,
-         mirror=False, nwell=None, b_pad=False):
+         mirror=False, nwell=None, b_pad=False, a_pad=False):
     """A differential pair drawn into cell with its diffusion's lower left at (x, y).
 
     mirror: both sides' gates on one strap, so a current mirror, not a pair.
     nwell: n-well over the diffusion (default: for kind p), grown by 0.2 um.
-    b_pad: the B gates' strap runs out past the row's left end to a met1 pad.
+    b_pad, a_pad: the B (A) gates' strap runs out past the row's left end to
+    a met1 pad.
     Returns a Drawn."""
     gates, diffusion = row(owners, dummies)
     drawn = kdb.Region()
@@ -239,29 +258,64 @@ def pair(layout, cell, x=0.0, y=0.0, kind="n", w=1.0, l=0.5, owners="AABB", dumm
         if xs:
             put(POLY, xs[0][0], strap_y[0], xs[-1][1], strap_y[1])
 
-    # the B gates' strap out past the row's left end, to a met1 pad there
-    pad = None
-    if b_pad:
-        b0 = [x1 for net, x1, x2 in fingers if net == "B"][0]
-        put(POLY, -0.8, bottom_strap[0], b0, bottom_strap[1])
-        cx = -0.55
-        put(LICON, cx - CUT / 2, -0.66, cx + CUT / 2, -0.49)
-        put(LI1, cx - 0.165, -0.74, cx + 0.165, -0.41)
-        put(MCON, cx - CUT / 2, -0.66, cx + CUT / 2, -0.49)
-        put(MET1, cx - 0.145, -0.72, cx + 0.145, -0.43)
-        pad = (x + cx + 0.145, y - 0.72, y - 0.43)
+    # gate straps out past the row's left end, each to a met1 pad there
+    pads = {}
+    for net, wanted, strap_y in (("B", b_pad, bottom_strap), ("A", a_pad, top_strap)):
+        if not wanted:
+            continue
+        start = [x1 for name, x1, x2 in fingers if name == net][0]
+        put(POLY, -0.8, strap_y[0], start, strap_y[1])
+        cx, cy = -0.55, (strap_y[0] + strap_y[1]) / 2
+        put(LICON, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+        put(LI1, cx - 0.165, cy - 0.165, cx + 0.165, cy + 0.165)
+        put(MCON, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+        put(MET1, cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
+        pads[net] = (x + cx - 0.145, y + cy - 0.145, x + cx + 0.145, y + cy + 0.145)
 
     outline = drawn.bbox()
     um = 0.001
     return Drawn((x, y, x + at, y + w),
-                 (outline.left * um, outline.bottom * um, outline.right * um, outline.top * um), pad)
+                 (outline.left * um, outline.bottom * um, outline.right * um, outline.top * um), pads)
 
 
 class Drawn:
-    def __init__(self, diff, extent, b_pad):
+    def __init__(self, diff, extent, pads):
         self.diff = diff            # the diffusion, (x1, y1, x2, y2)
         self.extent = extent        # everything the pair drew
-        self.b_pad = b_pad          # (right edge x, y1, y2) of the B gates' met1 pad, or None
+        self.pads = pads            # {gate: (x1, y1, x2, y2) of its met1 pad}
+
+    @property
+    def b_pad(self):
+        """(right edge x, y1, y2) of the B gates' met1 pad, or None."""
+        if "B" not in self.pads:
+            return None
+        x1, y1, x2, y2 = self.pads["B"]
+        return x2, y1, y2
+
+
+def xhigh_po(layout, cell, x1, y1, x2, y2, head=0.5):
+    """A vertical sky130_fd_pr__res_xhigh_po as Magic writes it: poly over the
+    whole strip, poly.res (66/13) over the body between the two contact heads,
+    urpm, psdm and npc round it, a licon and li1 on each head.
+    Returns the li1 of the two heads, bottom first."""
+    paint(layout, cell, POLY, box(x1, y1, x2, y2))
+    paint(layout, cell, POLY_RES, box(x1, y1 + head, x2, y2 - head))
+    for spec in (URPM, PSDM, NPC):
+        paint(layout, cell, spec, box(x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2))
+    heads = []
+    for h1, h2 in ((y1, y1 + head), (y2 - head, y2)):
+        cx, cy = (x1 + x2) / 2, (h1 + h2) / 2
+        paint(layout, cell, LICON, box(cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2))
+        heads.append((x1, h1, x2, h2))
+        paint(layout, cell, LI1, box(*heads[-1]))
+    return heads
+
+
+def jumper(layout, cell, x1, y1, x2, y2, vias):
+    """A met2 strip with a via at each (x, y) of vias, down to the met1 there."""
+    paint(layout, cell, MET2, box(x1, y1, x2, y2))
+    for vx, vy in vias:
+        paint(layout, cell, VIA, box(vx - 0.075, vy - 0.075, vx + 0.075, vy + 0.075))
 
 
 def grown(extent, d):

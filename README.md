@@ -36,7 +36,7 @@ CI runs `.ci/run`, which calls the two commands above on a fresh clone and print
 | Command | Does |
 |---|---|
 | `python3 -m lacon build [CELL...]` | writes the Magic layout, GDS, xschem views and LVS netlist of each test cell into `build/` (all cells by default) |
-| `python3 -m lacon check bins NETLIST...` | fails on any MOS device whose (W, L) is not a characterised point of its model, on an xhigh_po resistor off the kit's widths, on a MIM unit outside the kit's range, on `m`, `mult` or `nf` other than 1, on an unknown model or `.option scale`, on an include it cannot follow, and on a netlist it cannot read |
+| `python3 -m lacon check bins [--least-l UM] NETLIST...` | fails on any MOS device whose (W, L) is not a characterised point of its model (a device cell that the netlist defines, as Magic writes them, is followed to the devices inside), on a characterised point whose L is below `--least-l` (our designs take 0.35 um), on an xhigh_po resistor off the kit's widths, on a MIM unit outside the kit's range, on `m`, `mult` or `nf` other than 1, on an unknown model or `.option scale`, on an include it cannot follow, and on a netlist it cannot read |
 | `python3 -m lacon check rings GDS` | fails unless every differential pair in the layout (found by its devices, whatever its cell is named) lies inside a closed tap ring that is contacted and strapped on metal1 and ties the pair's body, and on a missing or unreadable file |
 | `python3 -m lacon tables` | writes the gm/ID tables of every characterised point at every corner and temperature into `build/tables/` (about a minute on 4 workers) |
 | `python3 -m lacon hand` | runs the hand pass on the tables and writes `designs/miller_ota/hand.toml`, the start of the search |
