@@ -7,7 +7,7 @@ from string import Template
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lacon import design as records  # noqa: E402
+from lacon.sizing import design as records  # noqa: E402
 
 AC = Template("""\
 * miller_ota: open-loop gain, UGBW, phase margin, supply current and offset

@@ -81,7 +81,7 @@ Second review
      - The discrete search minimises area without seeing the offset sigma or the planned margins. Halving W and L of the pair and the load keeps the inversion level but doubles the sigma to 3.0 mV against the 2.5 mV limit, and the scouting runs have no mismatch samples. A candidate is feasible at the bare limits rather than with the planned 30% margin, so a design at 55.1 deg of phase margin can win.
      - serious
      - Every candidate's cost carries the Pelgrom sigma from the device areas and gm3/gm1. A candidate is feasible only when it meets each row with the planned margin.
-     - ``lacon/search.py`` costs every candidate against the plan's targets, with the Pelgrom sigma from the device areas, the design coefficients and the simulated gm3/gm1, and counts a candidate feasible only when it meets every target. ``tests/test_search.py`` holds a candidate at a limit but inside the margin infeasible. The chosen design held every row at the 30 conditions and over 40 samples (``doc/search_record.rst``).
+     - ``lacon/sizing/search.py`` costs every candidate against the plan's targets, with the Pelgrom sigma from the device areas, the design coefficients and the simulated gm3/gm1, and counts a candidate feasible only when it meets every target. ``tests/test_search.py`` holds a candidate at a limit but inside the margin infeasible. The chosen design held every row at the 30 conditions and over 40 samples (``doc/search_record.rst``).
    * - S2
      - Nothing ties the bias current in the sign-off decks to the current that the search chose. With 2 uA in the decks and 1.5 uA recorded by the search, sign-off measures a UGBW of 1.2 MHz for a design that gives about 0.9 MHz at its recorded current.
      - serious
@@ -107,7 +107,7 @@ one on a first-cut schematic.
    * - R10
      - The plan took one PMOS mismatch coefficient. The kit's binned model files give each bin its own (13.89, 9.79 or 10.89 mV um for pfet_01v8_lvt), so a load sized for 1.25 mV might give 1.6 mV.
      - serious
-     - ``lacon.bins`` carries each point's binned coefficient and the simulated models' coefficient. The sizing uses the larger, and ``check pelgrom`` the simulated one, because that is what draws the sign-off's samples.
+     - ``lacon.kit.points`` carries each point's binned coefficient and the simulated models' coefficient. The sizing uses the larger, and ``check pelgrom`` the simulated one, because that is what draws the sign-off's samples.
      - ``tests/test_bins.py`` reads two bins of different coefficient against the model file. The PMOS pair bench gave 3.61 mV over 40 samples against 4.45 mV (simulated coefficient) and 5.67 mV (binned), so the simulated models do not follow the bins.
    * - R11
      - Load devices sized for offset put the mirror pole near 3 MHz and cost about 11 deg at a 1.3 MHz UGBW.
@@ -139,3 +139,54 @@ one on a first-cut schematic.
      - serious
      - A ring counts only when it is contacted and strapped, its pieces overlap by the minimum width, and it ties the pair's body. Pairs are found by their devices.
      - ``tests/test_rings.py``, a case for each class.
+
+Layout review
+-------------
+
+The plan's layout part (primitives, floorplan, extraction, faults and CI) was
+reviewed before the op-amp was laid out. The reviewer read the kit's Magic and
+KLayout rules and the sign-off's help, and ran two small Magic jobs (a closed
+and an opened xhigh_po strip through extraction, and full DRC on two MIM units
+with separate and with continuous bottom plates). A second netlist and bench
+of the chosen design, written apart from the project's, gave R22. Where the
+cover of a row is not built yet, the row names the open issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A ring-only test cell holds no device, and the sign-off's LVS refuses a cell whose schematic holds none. A second port on the ring net either shorts two schematic nets or reads about 0 Ohm through a 1 mOhm tie. Magic's resistance extraction can also fail on a cell with no MOS, which the capacitor and resistor cells are.
+     - serious
+     - The ring's resistance from its farthest point to its port is our own measurement, on Magic's resistance extraction of a ring cell, against a hand figure from the sheet and contact resistances. The capacitor and resistor test cells take ``parasitics = "c"``.
+     - Not built yet. Issue "Primitives III" builds the ring measurement with its tests and the two test cells (``unbuilt:bench:guard_ring``, ``unbuilt:primitive:cap_mim``, ``unbuilt:primitive:rz_strip``).
+   * - R18
+     - Two 10 um MIM units 0.84 um apart (capm.2a), each on its own metal3 plate joined by a metal3 strap, give 8 capm.11 errors in Magic's full DRC. One continuous metal3 sheet under both is clean. The KLayout deck's capm.2b also wants 1.2 um between bottom plates unless metal3 fills the gap.
+     - moderate
+     - The capacitor draws one continuous metal3 bottom plate under the whole grid, and the area estimate is taken from that drawing.
+     - Not built yet. Issue "Primitives III" builds the capacitor and its test cell, whose DRC runs under the sign-off.
+   * - R19
+     - The load's 3 : 3 and the bias mirror's 1 : 2 : 7 have no exact common centroid. M4's three positions would have to sum to 7.5 and M7's seven to 31.5, and shared drains push odd-count devices to the row ends.
+     - moderate
+     - The mirror prints each output's centroid error in finger pitches and holds it to half a pitch or less. A centre dummy may be added to reach that.
+     - Not built yet. Issue "Primitives II, part 2" builds the mirror with unit tests on 1 : 1, 3 : 3 and 1 : 2 : 7 rows (``unbuilt:primitive:mirror``).
+   * - R20
+     - The Cc-quarter patch rewrote ``units = 7`` to ``units = 2``, which is 2/7 and not a quarter, and it no longer applies once the search moves ``cc.units``. An unappliable patch is an error, not a catch.
+     - moderate
+     - The fault is planted in the capacitor primitive's code, which halves the unit side for a quarter of the plate area at any count.
+     - Not built yet. Issue "Primitives III" moves the patch into the capacitor primitive. Until then ``tests/faults/cc_quarter.patch`` still rewrites the record's unit count from 7 to 2.
+   * - R21
+     - The kit's model takes weff = w - 0.056 um and leff = l - 0.0592 um, and Magic extracts a drawn 13.395 um body as 13.555 um. Rz of 9.5 squares at W 1.41 um then simulates at about 19.93 kOhm plus two 68 Ohm heads, 5.6% above squares times 2000 Ohm (29% at W 0.35 um). LVS does not compare resistor bodies, so a wrong length passes unseen.
+     - moderate
+     - The generator draws the body so that the extracted length equals the record's, and the hand figure uses the kit's weff, leff and head resistance.
+     - Not built yet. Issue "Primitives III" builds the resistor's DC bench against that hand figure and a unit test on the drawn length (``unbuilt:primitive:rz_strip``).
+   * - R22
+     - The chosen design keeps 63.1 deg at fs, 125 C, 1.2 V with typical passives and 57.0 deg with res and cap low. About 1 deg lost to extraction leaves about 1 deg above 55 deg at that crossing, which the locked corners do not run.
+     - moderate
+     - The extracted capacitance of each signal net goes back into the design record, the search runs with res and cap low at fs and ff, 125 C at both supplies, and the crossings are run on the extracted netlist before the corners count as closed.
+     - Not built yet. Issue "Closing the corners" builds it (``unbuilt:sizing:crossings``).

@@ -23,7 +23,7 @@ choose them.
 Design equations
 ----------------
 
-Each equation is a function of ``lacon/hand.py`` with a unit test on each side
+Each equation is a function of ``lacon/sizing/hand.py`` with a unit test on each side
 of its limit. The hand pass evaluates them at the plan's scouting conditions
 (tt 27 C 1.2 V; sf, fs and ss at -40 C 1.1 V; fs and ff at 125 C 1.1 V, the
 last two also with res and cap low).

@@ -16,8 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lacon import corners  # noqa: E402
-from lacon import design as records  # noqa: E402
+from lacon.sizing import corners  # noqa: E402
+from lacon.sizing import design as records  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "miller_ota"
 CONFIG = "signoff/miller_ota.toml"

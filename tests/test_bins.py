@@ -1,11 +1,13 @@
-"""lacon.bins and `lacon check bins`.  Needs the sky130A kit under $PDK_ROOT."""
+"""lacon.kit.points and `lacon check bins`.  Needs the sky130A kit under $PDK_ROOT."""
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from lacon import bins, cli
+from lacon import cli
+from lacon.checks import bins
+from lacon.kit import paths, points
 
 CASES = Path(__file__).parent / "cases" / "bins"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -25,34 +27,34 @@ def device(params, model=NFET):
 # ---------------------------------------------------------------- the kit points
 
 def test_point_counts():
-    nfet, pfet = bins.points("nfet_01v8_lvt"), bins.points("pfet_01v8_lvt")
+    nfet, pfet = points.points("nfet_01v8_lvt"), points.points("pfet_01v8_lvt")
     assert (len(nfet), len(pfet), len(nfet) + len(pfet)) == (17, 40, 57)
 
 
 def test_nfet_points_exactly():
     want = {(w, l) for w in (1.0, 3.0, 5.0, 7.0) for l in (0.5, 1.0, 2.0)}
     want |= {(1.0, 4.0), (3.0, 4.0), (5.0, 4.0), (0.42, 1.0), (7.0, 8.0)}
-    assert bins.points("nfet_01v8_lvt") == sorted(want)
+    assert points.points("nfet_01v8_lvt") == sorted(want)
 
 
 def test_kit_points_keep_the_short_channels():
-    nfet, pfet = bins.kit_points("nfet_01v8_lvt"), bins.kit_points("pfet_01v8_lvt")
+    nfet, pfet = points.kit_points("nfet_01v8_lvt"), points.kit_points("pfet_01v8_lvt")
     assert (len(nfet), len(pfet)) == (38, 40)
     assert (1.0, 0.15) in nfet and (3.01, 0.15) in nfet and min(l for _, l in pfet) == 0.35
-    assert [p for p in nfet if p[1] >= 0.35] == bins.points("nfet_01v8_lvt")
+    assert [p for p in nfet if p[1] >= 0.35] == points.points("nfet_01v8_lvt")
 
 
 def test_points_are_sorted_and_not_short():
-    for model in bins.MODELS:
-        pts = bins.points(model)
+    for model in points.MODELS:
+        pts = points.points(model)
         assert pts == sorted(pts)
         assert all(l >= 0.35 for _, l in pts)
 
 
 def test_tt_extra_lines_are_not_points():
     # listed after the last tt bin, reusing bin 002, with no parameter block
-    assert not bins.is_binned("nfet_01v8_lvt", 2.04, 6.0)
-    assert (2.04, 6.0) not in bins.points("nfet_01v8_lvt")
+    assert not points.is_binned("nfet_01v8_lvt", 2.04, 6.0)
+    assert (2.04, 6.0) not in points.points("nfet_01v8_lvt")
 
 
 @pytest.mark.parametrize("model, w, l, want", [
@@ -68,12 +70,12 @@ def test_tt_extra_lines_are_not_points():
     ("pfet_01v8_lvt", 0.42, 0.35, True),
 ])
 def test_is_binned(model, w, l, want):
-    assert bins.is_binned(model, w, l) is want
+    assert points.is_binned(model, w, l) is want
 
 
 def test_unknown_model_has_no_points():
     with pytest.raises(ValueError):
-        bins.points("nfet_01v8")
+        points.points("nfet_01v8")
 
 
 # ---------------------------------------------------------------- broken kits
@@ -88,17 +90,17 @@ KIT_FILES = [
 
 
 def kit_copy(tmp_path):
-    """The kit files that lacon.bins reads, copied into tmp_path/sky130A."""
+    """The kit files that lacon.kit.points reads, copied into tmp_path/sky130A."""
     root = tmp_path / "sky130A"
     spice = root / "libs.ref" / "sky130_fd_pr" / "spice"
     spice.mkdir(parents=True)
-    for model in bins.MODELS:
-        for src in [bins.kit_file(model, corner) for corner in bins.CORNERS] + [
-                bins.model_file(model), bins.mismatch_file(model)]:
+    for model in points.MODELS:
+        for src in [points.kit_file(model, corner) for corner in points.CORNERS] + [
+                points.model_file(model), points.mismatch_file(model)]:
             shutil.copy(src, spice / src.name)
     for name in KIT_FILES:
         (root / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(bins.kit.root() / name, root / name)
+        shutil.copy(paths.root() / name, root / name)
     return root
 
 
@@ -119,29 +121,29 @@ def block(lines, header):
 
 def test_kit_copy_reads_like_the_kit(tmp_path):
     root = kit_copy(tmp_path)
-    for model in bins.MODELS:
-        assert bins.points(model, root) == bins.points(model)
-        assert bins.characterised(model, root) == bins.characterised(model)
-    assert bins.resistor_tags(root) == bins.resistor_tags()
-    assert bins.capacitor_range(root) == bins.capacitor_range()
-    assert bins.kit_scale(root) == bins.kit_scale()
+    for model in points.MODELS:
+        assert points.points(model, root) == points.points(model)
+        assert points.characterised(model, root) == points.characterised(model)
+    assert points.resistor_tags(root) == points.resistor_tags()
+    assert points.capacitor_range(root) == points.capacitor_range()
+    assert points.kit_scale(root) == points.kit_scale()
 
 
 @pytest.mark.parametrize("count", [37, 39])
 def test_wrong_bin_count_raises(tmp_path, count):
     root = kit_copy(tmp_path)
-    path = bins.kit_file("nfet_01v8_lvt", "ss", root)
+    path = points.kit_file("nfet_01v8_lvt", "ss", root)
     edit(path, "Number of bins: 38", f"Number of bins: {count}")
-    with pytest.raises(bins.KitError, match="Number of bins"):
-        bins.points("nfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="Number of bins"):
+        points.points("nfet_01v8_lvt", root)
 
 
 def test_missing_bin_count_raises(tmp_path):
     root = kit_copy(tmp_path)
-    path = bins.kit_file("pfet_01v8_lvt", "ff", root)
+    path = points.kit_file("pfet_01v8_lvt", "ff", root)
     edit(path, "* Number of bins: 40\n", "")
-    with pytest.raises(bins.KitError, match="Number of bins"):
-        bins.points("pfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="Number of bins"):
+        points.points("pfet_01v8_lvt", root)
 
 
 @pytest.mark.parametrize("new_header, message", [
@@ -151,46 +153,46 @@ def test_missing_bin_count_raises(tmp_path):
 def test_repeated_bin_raises(tmp_path, new_header, message):
     # a second parameterised copy of bin 005 (W 1, L 0.25), the count kept right
     root = kit_copy(tmp_path)
-    path = bins.kit_file("nfet_01v8_lvt", "ff", root)
+    path = points.kit_file("nfet_01v8_lvt", "ff", root)
     lines = path.read_text().splitlines(keepends=True)
     start, end = block(lines, "Bin 005, W = 1.0, L = 0.25")
     copy = [s.replace("Bin 005, W = 1.0, L = 0.25", new_header) for s in lines[start:end]]
     path.write_text("".join(lines[:end] + copy + lines[end:]).replace(
         "Number of bins: 38", "Number of bins: 39"))
-    with pytest.raises(bins.KitError, match=message):
-        bins.points("nfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match=message):
+        points.points("nfet_01v8_lvt", root)
 
 
 @pytest.mark.parametrize("corner", ["tt", "fs"])
 def test_point_must_be_in_every_corner(tmp_path, corner):
     # drop the parameters of W 5, L 1 from one corner (first or last read)
     root = kit_copy(tmp_path)
-    path = bins.kit_file("nfet_01v8_lvt", corner, root)
+    path = points.kit_file("nfet_01v8_lvt", corner, root)
     lines = path.read_text().splitlines(keepends=True)
     start, end = block(lines, "Bin 014, W = 5.0, L = 1.0")
     lines[start + 1:end] = [s for s in lines[start + 1:end] if not s.startswith("+")]
     path.write_text("".join(lines).replace("Number of bins: 38", "Number of bins: 37"))
-    pts = bins.points("nfet_01v8_lvt", root)
+    pts = points.points("nfet_01v8_lvt", root)
     assert len(pts) == 16 and (5.0, 1.0) not in pts
-    assert not bins.is_binned("nfet_01v8_lvt", 5, 1, root)
+    assert not points.is_binned("nfet_01v8_lvt", 5, 1, root)
 
 
 def test_missing_kit_file_raises(tmp_path):
     root = kit_copy(tmp_path)
-    bins.kit_file("pfet_01v8_lvt", "sf", root).unlink()
-    with pytest.raises(bins.KitError, match="cannot read"):
-        bins.points("pfet_01v8_lvt", root)
+    points.kit_file("pfet_01v8_lvt", "sf", root).unlink()
+    with pytest.raises(paths.KitError, match="cannot read"):
+        points.points("pfet_01v8_lvt", root)
 
 
 def test_missing_pdk_root_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(bins.KitError, match="PDK_ROOT"):
-        bins.points("nfet_01v8_lvt")
+    with pytest.raises(paths.KitError, match="PDK_ROOT"):
+        points.points("nfet_01v8_lvt")
 
 
 def test_cli_fails_on_broken_kit(tmp_path, monkeypatch, capsys):
     root = kit_copy(tmp_path)
-    edit(bins.kit_file("nfet_01v8_lvt", "sf", root), "Number of bins: 38", "Number of bins: 36")
+    edit(points.kit_file("nfet_01v8_lvt", "sf", root), "Number of bins: 38", "Number of bins: 36")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert cli.main(["check", "bins", str(CASES / "schematic.spice")]) == 1
     assert "Number of bins" in capsys.readouterr().out
@@ -200,7 +202,7 @@ def test_cli_fails_on_broken_kit(tmp_path, monkeypatch, capsys):
 
 def direct_slope(model, w, l):
     """The per-bin slope of (w, l) in mV um, read here straight from the two kit files."""
-    text = bins.model_file(model).read_text()
+    text = points.model_file(model).read_text()
     found = []
     for block in re.split(r"(?m)^\.model ", text)[1:]:
         bounds = re.search(r"lmin = (\S+) lmax = (\S+) wmin = (\S+) wmax = (\S+)", block)
@@ -208,7 +210,7 @@ def direct_slope(model, w, l):
         if lmin <= l + 1e-9 and l + 1e-9 < lmax and wmin <= w + 1e-9 and w + 1e-9 < wmax:
             found.append(re.search(rf"\+ vth0 = .*?__(vth0_slope\d*)/", block)[1])
     assert len(found) == 1, found
-    mismatch = bins.mismatch_file(model).read_text()
+    mismatch = points.mismatch_file(model).read_text()
     return found[0], 1e3 * float(re.search(rf"__{found[0]}=(\S+)", mismatch)[1])
 
 
@@ -219,50 +221,50 @@ def direct_slope(model, w, l):
     ("nfet_01v8_lvt", 5, 2, "vth0_slope"),        # the NMOS pairs
 ])
 def test_bin_coefficient_is_the_model_files(model, w, l, slope):
-    point = bins.point(model, w, l)
+    point = points.point(model, w, l)
     assert direct_slope(model, w, l) == (slope, pytest.approx(point.avt_bin_mv_um))
     assert point.slope == slope
-    assert bins.avt_bin_mv_um(model, w, l) == point.avt_bin_mv_um
+    assert points.avt_bin_mv_um(model, w, l) == point.avt_bin_mv_um
 
 
 def test_two_bins_have_different_coefficients():
-    assert bins.avt_bin_mv_um("pfet_01v8_lvt", 3, 1) == pytest.approx(13.89)
-    assert bins.avt_bin_mv_um("pfet_01v8_lvt", 0.42, 0.35) == pytest.approx(9.789)
+    assert points.avt_bin_mv_um("pfet_01v8_lvt", 3, 1) == pytest.approx(13.89)
+    assert points.avt_bin_mv_um("pfet_01v8_lvt", 0.42, 0.35) == pytest.approx(9.789)
 
 
 @pytest.mark.parametrize("model, figure", [("nfet_01v8_lvt", 5.456), ("pfet_01v8_lvt", 10.89)])
 def test_simulation_coefficient_is_the_combined_models(model, figure):
-    text = (bins.kit.root() / "libs.tech/combined/continuous/models_global.spice").read_text()
+    text = (paths.root() / "libs.tech/combined/continuous/models_global.spice").read_text()
     direct = 1e3 * float(re.search(rf"sw_mm_vth0_sky130_fd_pr__{model} = (\S+)", text)[1])
-    assert bins.avt_sim_mv_um(model) == pytest.approx(direct) == pytest.approx(figure)
+    assert points.avt_sim_mv_um(model) == pytest.approx(direct) == pytest.approx(figure)
 
 
 @pytest.mark.parametrize("w, l, larger", [(3, 1, "bin"), (0.42, 0.35, "sim")])
 def test_design_coefficient_is_the_larger(w, l, larger):
-    point = bins.point("pfet_01v8_lvt", w, l)
+    point = points.point("pfet_01v8_lvt", w, l)
     want = point.avt_bin_mv_um if larger == "bin" else point.avt_sim_mv_um
     assert point.avt_bin_mv_um != point.avt_sim_mv_um
-    assert bins.avt_design_mv_um("pfet_01v8_lvt", w, l) == want == point.avt_design_mv_um
+    assert points.avt_design_mv_um("pfet_01v8_lvt", w, l) == want == point.avt_design_mv_um
 
 
 def test_every_point_has_both_coefficients():
-    for model in bins.MODELS:
-        found = bins.characterised(model)
-        assert [(p.w, p.l) for p in found] == bins.points(model)
+    for model in points.MODELS:
+        found = points.characterised(model)
+        assert [(p.w, p.l) for p in found] == points.points(model)
         assert all(p.avt_bin_mv_um > 0 and p.avt_sim_mv_um > 0 for p in found)
 
 
 @pytest.mark.parametrize("model, w, l", [("pfet_01v8_lvt", 3.01, 1), ("nfet_01v8_lvt", 3, 1.5)])
 def test_off_bin_has_no_coefficient(model, w, l):
     with pytest.raises(ValueError, match="not a characterised point"):
-        bins.avt_bin_mv_um(model, w, l)
+        points.avt_bin_mv_um(model, w, l)
     with pytest.raises(ValueError):
-        bins.avt_design_mv_um(model, w, l)
+        points.avt_design_mv_um(model, w, l)
 
 
 def test_unknown_model_has_no_coefficient():
     with pytest.raises(ValueError):
-        bins.avt_sim_mv_um("nokit_nfet")
+        points.avt_sim_mv_um("nokit_nfet")
 
 
 @pytest.mark.parametrize("w, l, inside", [
@@ -271,53 +273,53 @@ def test_unknown_model_has_no_coefficient():
     (2.999, 1, False), (3, 0.999, False),
 ])
 def test_block_edges(w, l, inside):
-    block = bins.Block("b", lmin=1, lmax=1.5, wmin=3, wmax=5, slope="vth0_slope")
+    block = points.Block("b", lmin=1, lmax=1.5, wmin=3, wmax=5, slope="vth0_slope")
     assert block.holds(w, l) is inside
 
 
 def test_point_in_no_block_raises(tmp_path):
     # block 21 (W 3 to 5, L 1 to 1.5) holds the PMOS pair point W 3, L 1
     root = kit_copy(tmp_path)
-    path = bins.model_file("pfet_01v8_lvt", root)
+    path = points.model_file("pfet_01v8_lvt", root)
     edit(path, "lmin = 1e-06 lmax = 1.5e-06 wmin = 3.0e-06", "lmin = 1.1e-06 lmax = 1.5e-06 wmin = 3.0e-06")
-    with pytest.raises(bins.KitError, match="falls in 0 model blocks"):
-        bins.characterised("pfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="falls in 0 model blocks"):
+        points.characterised("pfet_01v8_lvt", root)
 
 
 def test_point_in_two_blocks_raises(tmp_path):
     root = kit_copy(tmp_path)
-    path = bins.model_file("pfet_01v8_lvt", root)
+    path = points.model_file("pfet_01v8_lvt", root)
     edit(path, "lmin = 5e-07 lmax = 1e-06 wmin = 3.0e-06", "lmin = 5e-07 lmax = 1.01e-06 wmin = 3.0e-06")
-    with pytest.raises(bins.KitError, match="falls in 2 model blocks"):
-        bins.characterised("pfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="falls in 2 model blocks"):
+        points.characterised("pfet_01v8_lvt", root)
 
 
 def test_vth0_without_slope_raises(tmp_path):
     root = kit_copy(tmp_path)
-    path = bins.model_file("nfet_01v8_lvt", root)
+    path = points.model_file("nfet_01v8_lvt", root)
     text = path.read_text()
     block = text.index(".model sky130_fd_pr__nfet_01v8_lvt__model.18 ")     # W 5, L 2
     start = text.index("+ vth0 = ", block)
     end = text.index("\n", start)
     path.write_text(text[:start] + "+ vth0 = 0.41" + text[end:])
-    with pytest.raises(bins.KitError, match="model.18 names no vth0_slope"):
-        bins.characterised("nfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="model.18 names no vth0_slope"):
+        points.characterised("nfet_01v8_lvt", root)
 
 
 def test_missing_slope_parameter_raises(tmp_path):
     root = kit_copy(tmp_path)
-    edit(bins.mismatch_file("pfet_01v8_lvt", root),
+    edit(points.mismatch_file("pfet_01v8_lvt", root),
          ".param sky130_fd_pr__pfet_01v8_lvt__vth0_slope2=1.089e-02\n", "")
-    with pytest.raises(bins.KitError, match="no vth0_slope2"):
-        bins.characterised("pfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="no vth0_slope2"):
+        points.characterised("pfet_01v8_lvt", root)
 
 
 def test_missing_simulation_coefficient_raises(tmp_path):
     root = kit_copy(tmp_path)
     edit(root / "libs.tech/combined/continuous/models_global.spice",
          "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03", "+ sw_mm_vth0_nokit = 5.456e-03")
-    with pytest.raises(bins.KitError, match="expected one sw_mm_vth0"):
-        bins.avt_sim_mv_um("nfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="expected one sw_mm_vth0"):
+        points.avt_sim_mv_um("nfet_01v8_lvt", root)
 
 
 def test_other_mismatch_draw_raises(tmp_path):
@@ -325,8 +327,8 @@ def test_other_mismatch_draw_raises(tmp_path):
     edit(root / "libs.tech/combined/continuous/models_fet.spice",
          "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)",
          "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w)")
-    with pytest.raises(bins.KitError, match="does not draw its VT mismatch"):
-        bins.avt_sim_mv_um("pfet_01v8_lvt", root)
+    with pytest.raises(paths.KitError, match="does not draw its VT mismatch"):
+        points.avt_sim_mv_um("pfet_01v8_lvt", root)
 
 
 def test_mismatch_factor_is_applied(tmp_path):
@@ -336,21 +338,21 @@ def test_mismatch_factor_is_applied(tmp_path):
     start = text.index(".lib tt_mm")
     section = text[start:text.index(".endl tt_mm")]
     path.write_text(text.replace(section, section.replace(".param mismatch_factor=1", ".param mismatch_factor=2")))
-    assert bins.avt_sim_mv_um("nfet_01v8_lvt", root) == pytest.approx(2 * 5.456)
+    assert points.avt_sim_mv_um("nfet_01v8_lvt", root) == pytest.approx(2 * 5.456)
 
 
 # ---------------------------------------------------------------- resistors, MIM and scale
 
 def test_resistor_widths_from_the_kit():
-    assert bins.resistor_widths() == (0.35, 0.69, 1.41, 2.85, 5.73)
-    assert bins.resistor_tags()["1p41"] == 1.41
+    assert points.resistor_widths() == (0.35, 0.69, 1.41, 2.85, 5.73)
+    assert points.resistor_tags()["1p41"] == 1.41
 
 
 def test_resistor_width_dropped_from_the_kit(tmp_path):
     root = kit_copy(tmp_path)
     path = root / "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
     edit(path, ".subckt sky130_fd_pr__res_xhigh_po_2p85 ", ".subckt nokit_res_xhigh_po_2p85 ")
-    assert bins.resistor_widths(root) == (0.35, 0.69, 1.41, 5.73)
+    assert points.resistor_widths(root) == (0.35, 0.69, 1.41, 5.73)
     netlist = tmp_path / "t.spice"
     netlist.write_text("XR1 a b vss sky130_fd_pr__res_xhigh_po_2p85 L=4\n"
                        "XR2 a b vss sky130_fd_pr__res_xhigh_po W=2.85 L=4\n")
@@ -362,31 +364,31 @@ def test_resistor_name_and_width_must_agree(tmp_path):
     root = kit_copy(tmp_path)
     path = root / "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
     edit(path, "sky130_fd_pr__res_xhigh_po l=l w=0.69 ", "sky130_fd_pr__res_xhigh_po l=l w=0.7 ")
-    with pytest.raises(bins.KitError, match="res_xhigh_po_0p69 is drawn at W 0.7"):
-        bins.resistor_tags(root)
+    with pytest.raises(paths.KitError, match="res_xhigh_po_0p69 is drawn at W 0.7"):
+        points.resistor_tags(root)
 
 
 def test_capacitor_range_from_the_kit():
-    assert bins.capacitor_range() == (2.0, 30.0, 2.0, 30.0)
+    assert points.capacitor_range() == (2.0, 30.0, 2.0, 30.0)
 
 
 def test_capacitor_range_missing_raises(tmp_path):
     root = kit_copy(tmp_path)
     edit(root / "libs.tech/magic/sky130A.tcl", "proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults",
          "proc sky130::nokit_defaults")
-    with pytest.raises(bins.KitError, match="no defaults"):
-        bins.capacitor_range(root)
+    with pytest.raises(paths.KitError, match="no defaults"):
+        points.capacitor_range(root)
 
 
 def test_kit_scale():
-    assert bins.kit_scale() == pytest.approx(1e-6)
+    assert points.kit_scale() == pytest.approx(1e-6)
 
 
 def test_kit_scale_missing_raises(tmp_path):
     root = kit_copy(tmp_path)
     edit(root / "libs.tech/combined/continuous/models_global.spice", ".option scale=1.0u\n", "")
-    with pytest.raises(bins.KitError, match="option scale"):
-        bins.kit_scale(root)
+    with pytest.raises(paths.KitError, match="option scale"):
+        points.kit_scale(root)
 
 
 # ---------------------------------------------------------------- netlists
@@ -819,7 +821,7 @@ def test_included_first_line_is_no_title(tmp_path):
 
 
 def test_include_of_a_kit_file_fails(tmp_path):
-    path = bins.kit.root() / "libs.tech/combined/continuous/models_fet.spice"
+    path = paths.root() / "libs.tech/combined/continuous/models_fet.spice"
     problems = check(tmp_path, f"XM1 d g s b {NFET} W=5 L=2\n.include {path}\n")
     assert len(problems) == 1 and "includes the kit file" in problems[0], problems
 
@@ -833,7 +835,7 @@ def test_kit_model_library_is_skipped_with_a_note(capsys):
 
 
 def test_kit_model_library_does_not_hide_a_device(tmp_path):
-    library = bins.model_library()
+    library = points.model_library()
     problems = check(tmp_path, f".lib {library} tt\nXM1 d g s b {NFET} W=4.99 L=2\n")
     assert len(problems) == 1 and "not a characterised point" in problems[0], problems
 
@@ -844,13 +846,13 @@ def test_other_library_fails():
 
 
 def test_kit_library_copy_is_not_the_kit_library(tmp_path):
-    shutil.copy(bins.model_library(), tmp_path / "sky130.lib.spice")
+    shutil.copy(points.model_library(), tmp_path / "sky130.lib.spice")
     problems = check(tmp_path, f".lib sky130.lib.spice tt\nXM1 d g s b {NFET} W=5 L=2\n")
     assert len(problems) == 1 and "is not followed" in problems[0], problems
 
 
 def test_unknown_section_of_the_kit_library_fails(tmp_path):
-    problems = check(tmp_path, f".lib {bins.model_library()} nokit\nXM1 d g s b {NFET} W=5 L=2\n")
+    problems = check(tmp_path, f".lib {points.model_library()} nokit\nXM1 d g s b {NFET} W=5 L=2\n")
     assert len(problems) == 1 and "has no section nokit" in problems[0], problems
 
 
@@ -1028,10 +1030,10 @@ def test_cli_passes(capsys):
 def test_cli_fails_on_any_bad_netlist(tmp_path, capsys, order):
     bad = tmp_path / "bad.spice"
     bad.write_text(f"XM1 d g s b {NFET} W=2.04 L=6.0\nXM2 d g s b {NFET} W=10 L=2 nf=2\n")
-    paths = [str(CASES / "schematic.spice"), str(bad)]
+    netlists = [str(CASES / "schematic.spice"), str(bad)]
     if order:
-        paths.reverse()
-    assert cli.main(["check", "bins", *paths]) == 1
+        netlists.reverse()
+    assert cli.main(["check", "bins", *netlists]) == 1
     out = capsys.readouterr().out.splitlines()
     problems = [line for line in out if line.startswith(str(bad))]
     assert len(problems) == 2 and len(out) == 3

@@ -8,7 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lacon import build, cli, corners, hand, measure, netlist, pelgrom, search, tables
+from lacon import arguments, cli
+from lacon.blocks import build
+from lacon.checks import pelgrom
+from lacon.sizing import corners, hand, measure, netlist, search, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cli"
@@ -129,7 +132,7 @@ def test_search_record_at_another_budget_leaves_the_committed_record(monkeypatch
 def test_search_record_at_its_own_budget_writes_the_committed_record(monkeypatch):
     calls = []
     monkeypatch.setattr(search, "record", lambda *args, **options: calls.append(options))
-    monkeypatch.setattr(cli, "probe_file", lambda path: None)
+    monkeypatch.setattr(arguments, "probe_file", lambda path: None)
     assert search.main(["--budget", str(search.RECORD_BUDGET), "--record"]) == 0
     assert calls[0]["path"] == search.RECORD
 
@@ -252,7 +255,7 @@ def test_odd_output_path_is_refused_at_the_argument(tmp_path, monkeypatch, capsy
 
 
 def test_folder_that_can_not_be_written_is_refused(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(cli.os, "access", lambda path, mode: False)
+    monkeypatch.setattr(arguments.os, "access", lambda path, mode: False)
     with pytest.raises(SystemExit):
         netlist.main([str(RECORD), "-o", str(tmp_path / "new" / "out.spice")])
     assert f"{tmp_path} is not writable" in one_line(capsys.readouterr().err)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from lacon import hand
+from lacon.sizing import hand
 
 UT_COLD = hand.Condition("sf", -40, 1.1).ut
 

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lacon import design as records
-from lacon import measure
+from lacon.sizing import design as records
+from lacon.sizing import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "tests" / "cases" / "design" / "first_cut.toml"

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from lacon import corners, measure
+from lacon.sizing import corners, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_ota" / "design.toml"

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from lacon import design, netlist, xschem
+from lacon.draw import xschem
+from lacon.sizing import design, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_ota" / "design.toml"

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from lacon import rules
-from lacon.magic import Layout
-from lacon.pair import DiffPair
-from lacon.row import draw_row
+from lacon.draw import rules
+from lacon.draw.magic import Layout
+from lacon.draw.row import draw_row
+from lacon.primitives.pair import DiffPair
 
 ROOT = Path(__file__).resolve().parents[1]
 GAP_PATCH = ROOT / "tests" / "faults" / "pair_gate_gap.patch"
@@ -131,9 +131,9 @@ def test_planted_gap_is_drawn(tmp_path):
     shutil.copytree(ROOT / "lacon", tmp_path / "lacon", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(GAP_PATCH)], cwd=tmp_path,
                    check=True, capture_output=True, timeout=60)
-    probe = ("import lacon.pair\n"
-             "from lacon.pair import DiffPair\n"
-             "assert lacon.pair.__file__.startswith(r'%s'), lacon.pair.__file__\n"
+    probe = ("import lacon.primitives.pair\n"
+             "from lacon.primitives.pair import DiffPair\n"
+             "assert lacon.primitives.pair.__file__.startswith(r'%s'), lacon.primitives.pair.__file__\n"
              "paints = DiffPair().layout().paints\n"
              "gates = sorted((b.x0, b.x1) for layer, b in paints if layer == 'nfetlvt')\n"
              "print(' '.join(f'{right[0] - left[1]:.6f}' for left, right in zip(gates, gates[1:])))\n"

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from lacon import bins, pelgrom
+from lacon.checks import pelgrom
+from lacon.kit import points
 
 CASES = Path(__file__).parent / "cases" / "pelgrom"
 GOOD = json.loads((CASES / "report.json").read_text())
@@ -37,12 +38,12 @@ def test_estimate_of_the_test_pair():
     # 5.456 mV um of the combined models, two sides of 4 x 5 x 2 um2
     assert pelgrom.pair_sigma_mv("nfet_01v8_lvt", 5, 2, 4) == pytest.approx(1.220, abs=0.001)
     assert pelgrom.pair_sigma_mv("nfet_01v8_lvt", 5, 2, 4) == pytest.approx(
-        bins.avt_sim_mv_um("nfet_01v8_lvt") * math.sqrt(2 / 40))
+        points.avt_sim_mv_um("nfet_01v8_lvt") * math.sqrt(2 / 40))
 
 
 def test_estimate_of_the_pmos_pair():
     assert pelgrom.pair_sigma_mv("pfet_01v8_lvt", 3, 1, 4) == pytest.approx(10.89 * math.sqrt(2 / 12))
-    per_bin = bins.avt_bin_mv_um("pfet_01v8_lvt", 3, 1)
+    per_bin = points.avt_bin_mv_um("pfet_01v8_lvt", 3, 1)
     assert pelgrom.pair_sigma_mv("pfet_01v8_lvt", 3, 1, 4, per_bin) == pytest.approx(13.89 * math.sqrt(2 / 12))
 
 
@@ -189,7 +190,7 @@ def test_pmos_row_outside_the_factor_fails(tmp_path):
 def test_every_row_of_the_mapping_builds():
     for row, (cell, pair) in pelgrom.rows().items():
         assert row.startswith(pelgrom.ROW_PREFIX) and cell.startswith("lacon_pair_")
-        assert bins.is_binned(pair.model, pair.w, pair.l)
+        assert points.is_binned(pair.model, pair.w, pair.l)
 
 
 def test_report_without_offset_rows_fails(tmp_path, capsys):

@@ -9,7 +9,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from lacon import cli, rings, rules
+from lacon import cli
+from lacon.checks import rings
+from lacon.draw import rules
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "rings"))
 import ring_cases as cases  # noqa: E402  (tests/cases/rings/ring_cases.py)
@@ -59,7 +61,7 @@ def ring_sides():
 
 def ring_shapes(layout, cell, kind="p", well="none", missing=(), implant_margin=0.125):
     """Four tap rectangles with their implant (psdm for kind p, nsdm for n),
-    contacted and strapped on met1 along each side as lacon/ring.py does.
+    contacted and strapped on met1 along each side as lacon/primitives/ring.py does.
 
     well: "none", "full" (nwell over the ring and everything in it) or
     "band" (nwell only under the ring itself).  implant_margin: how far the
@@ -510,7 +512,7 @@ proc ring {name type contact well skip} {
   foreach s [lreplace $sides $skip $skip] {
     lassign $s x1 y1 x2 y2
     box {*}[um $x1 $y1 $x2 $y2]; paint $type
-    # contacts, li1, mcon and met1 on the side's centre line, as lacon/ring.py paints them
+    # contacts, li1, mcon and met1 on the side's centre line, as lacon/primitives/ring.py paints them
     set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
     if {$x2 - $x1 > $y2 - $y1} {
       set strip [list [expr {$x1 + 0.065}] [expr {$cy - 0.085}] [expr {$x2 - 0.065}] [expr {$cy + 0.085}]]
@@ -799,11 +801,11 @@ def test_pair_with_one_row_outside_its_ring_fails(tmp_path, capsys):
     assert "crosses its tap ring" in out
 
 
-# the built test cells, drawn by Magic from lacon/cells.py
+# the built test cells, drawn by Magic from lacon/blocks/cells.py
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    from lacon import build, cells
+    from lacon.blocks import build, cells
     assert shutil.which("magic"), "magic is not on PATH"
     out = tmp_path_factory.mktemp("built")
     return {name: build.build_layout(name, cells.TEST_CELLS[name]()[0], out)

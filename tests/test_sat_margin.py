@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from lacon import design as records
-from lacon import measure
+from lacon.sizing import design as records
+from lacon.sizing import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sat_margin"

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from lacon import design as records
-from lacon import hand, measure, search
-from lacon.cache import CacheError
+from lacon.sizing import design as records
+from lacon.sizing import hand, measure, search
+from lacon.sizing.cache import CacheError
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_ota" / "hand.toml"

@@ -14,9 +14,16 @@ MANAGED_PYTHON = "/usr/bin/python3.13"
 def _clone(tmp_path):
     clone = tmp_path / "clone"
     subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
-    # the working tree as it is, committed or not
-    for path in subprocess.run(["git", "ls-files", "-m", "-o", "--exclude-standard"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.split():
+
+    # the working tree as it is, committed or not, with moved and deleted files gone
+    listed = subprocess.run(["git", "ls-files", "-c", "-o", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.split()
+    present = {path for path in listed if (ROOT / path).is_file()}
+    for path in subprocess.run(["git", "ls-files"], cwd=clone, capture_output=True, text=True,
+                               check=True).stdout.split():
+        if path not in present:
+            (clone / path).unlink()
+    for path in present:
         target = clone / path
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / path, target)

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from lacon import bins, corners, design, hand, measure, tables
+from lacon.kit import points
+from lacon.sizing import corners, design, hand, measure, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_ota" / "hand.toml"
@@ -28,7 +29,7 @@ def test_records_name_their_writer_and_are_binned(path, writer):
     record = design.load(path)
     assert path.read_text().splitlines()[0].startswith(f"# written by `python3 -m lacon {writer}")
     for group in record.groups().values():
-        assert bins.is_binned(group.model, group.w, group.l)
+        assert points.is_binned(group.model, group.w, group.l)
 
 
 # HAND AGAINST SIMULATION

@@ -1,4 +1,4 @@
-"""lacon.tables and `lacon tables`. Needs the sky130A kit under $PDK_ROOT and ngspice."""
+"""lacon.sizing.tables and `lacon tables`. Needs the sky130A kit under $PDK_ROOT and ngspice."""
 import math
 import re
 import shutil
@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lacon import bins, kit, tables
-from lacon.tables import TableError
+from lacon.kit import paths, points
+from lacon.sizing import tables
+from lacon.sizing.tables import TableError
 
 PROJECT = Path(__file__).resolve().parents[1]
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -54,7 +55,7 @@ def runs(tmp_path_factory):
     models = {"x1": NFET, "x2": NFET, "x3": PFET, "x4": NFET}
     prints = "\n".join(f"print @m.{x}.msky130_fd_pr__{m}[{p}]" for x, m in models.items()
                        for p in ("id", "gm", "cgg", "cgs", "cgd", "capbd"))
-    library = kit.root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = paths.root() / "libs.tech" / "combined" / "sky130.lib.spice"
     (root / "direct.sp").write_text(DIRECT.format(library=library, prints=prints))
     op = subprocess.Popen(["ngspice", "-b", "direct.sp"], cwd=root, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -350,13 +351,13 @@ def test_bad_options_fail(tmp_path, args):
 
 # ---------------------------------------------------------------- MISMATCH
 
-def test_avt_comes_from_bins(folder, monkeypatch):
-    monkeypatch.setattr(bins, "avt_design_mv_um", lambda model, w, l: 5.5 if (model, w, l) == (NFET, 5, 4) else 0,
+def test_avt_comes_from_the_kit(folder, monkeypatch):
+    monkeypatch.setattr(points, "avt_design_mv_um", lambda model, w, l: 5.5 if (model, w, l) == (NFET, 5, 4) else 0,
                         raising=False)
     assert tables.load(NFET, 5, 4, "tt", 27, folder).avt_mv_um == 5.5
 
 
 def test_avt_missing_fails(folder, monkeypatch):
-    monkeypatch.delattr(bins, "avt_design_mv_um", raising=False)
+    monkeypatch.delattr(points, "avt_design_mv_um", raising=False)
     with pytest.raises(TableError, match="avt_design_mv_um"):
         tables.load(NFET, 5, 4, "tt", 27, folder).avt_mv_um

@@ -1,11 +1,11 @@
-"""lacon.xschem against the installed xschem and the sky130A kit under $PDK_ROOT."""
+"""lacon.draw.xschem against the installed xschem and the sky130A kit under $PDK_ROOT."""
 import re
 from collections import Counter
 
 import pytest
 
-from lacon import xschem
-from lacon.circuit import Circuit, Instance, Mos
+from lacon.draw import xschem
+from lacon.draw.circuit import Circuit, Instance, Mos
 
 PORTS = ["inp", "inn", "outp", "outn", "tail", "vss"]
 

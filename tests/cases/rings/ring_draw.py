@@ -3,8 +3,8 @@
 Coordinates are in um; the layouts use a 1 nm database unit, as Magic's GDS
 does.  Nothing here follows the DRC rules beyond what the check reads: a
 pair is a row of fingers on one diffusion with its nets wired through licon,
-li1, mcon, met1, via and met2, and a ring is drawn as lacon/ring.py draws it
-(tap, its implant, licon along each side, li1, mcon, a met1 ring)."""
+li1, mcon, met1, via and met2, and a ring is drawn as lacon/primitives/ring.py
+draws it (tap, its implant, licon along each side, li1, mcon, a met1 ring)."""
 
 import klayout.db as kdb
 
@@ -70,7 +70,7 @@ def cuts(layout, cell, spec, x1, y1, x2, y2):
 
 def sides(hole, tap_width, width):
     """The four strips of `width`, centred on the centre line of a tap ring of
-    `tap_width` around hole (x1, y1, x2, y2), as lacon/ring.py lays them."""
+    `tap_width` around hole (x1, y1, x2, y2), as lacon/primitives/ring.py lays them."""
     x1, y1, x2, y2 = hole
     t, h = tap_width / 2, width / 2
     cx1, cy1, cx2, cy2 = x1 - t, y1 - t, x2 + t, y2 + t
@@ -167,7 +167,7 @@ def corner_pieces(hole, width, overlap):
 # PAIRS
 
 def row(owners, dummies=True):
-    """Gate and diffusion nets of a row, as lacon/pair.py orders them.
+    """Gate and diffusion nets of a row, as lacon/primitives/pair.py orders them.
 
     owners: gate owners in two-finger units that share a drain, e.g. "AABB"."""
     drain = {"A": "outp", "B": "outn"}

@@ -1,9 +1,9 @@
 """Test cells of the primitives configuration."""
-from lacon.circuit import Circuit, Instance
-from lacon.magic import Box, Layout
-from lacon.pair import DiffPair
-from lacon.ring import GuardRing
-from lacon.rules import snap
+from lacon.draw.circuit import Circuit, Instance
+from lacon.draw.magic import Box, Layout
+from lacon.draw.rules import snap
+from lacon.primitives.pair import DiffPair
+from lacon.primitives.ring import GuardRing
 
 
 def pair_cell(name, placement, gap=None, **size):

@@ -9,10 +9,12 @@ import sys
 import tempfile
 from pathlib import Path
 
-from lacon import cli, kit, netlist
-from lacon import design as records
+from lacon import arguments
+from lacon.kit import paths
+from lacon.sizing import netlist
+from lacon.sizing import design as records
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "ac.sp"
 POST = (sys.executable, "benches/sat_margin.py")
 FIGURES = ("gain_db", "ugbw_mhz", "pm_deg", "idd_ua", "offset_mv", "sat_margin_mv")
@@ -49,8 +51,8 @@ def models(corner, res_cap=None):
     if res_cap not in (None,) + RES_CAP:
         raise MeasureError(f"unknown res and cap corner {res_cap}, expected low or high")
     try:
-        library = kit.path("libs.tech", "combined", "sky130.lib.spice")
-    except kit.KitError as error:
+        library = paths.path("libs.tech", "combined", "sky130.lib.spice")
+    except paths.KitError as error:
         raise MeasureError(str(error)) from None
     section = re.search(rf"(?ims)^\.lib\s+{corner}\s*$(.*?)^\.endl\s+{corner}\s*$", library.read_text())
     if not section:
@@ -225,7 +227,7 @@ def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, po
 
     try:
         write_run(design, corner, temp, vdd, res_cap, run_dir, deck, seed)
-    except (OSError, kit.KitError) as error:
+    except (OSError, paths.KitError) as error:
         raise MeasureError(f"cannot write the run folder {run_dir}: {error}") from None
     found = figures(run_ngspice(run_dir))
     for name, value in figures(run_post(run_dir, corner, temp, vdd, post)).items():
@@ -297,7 +299,7 @@ def main(argv=None):
     parser.add_argument("design", help="design record, designs/miller_ota/design.toml")
     parser.add_argument("--at", required=True, metavar="CORNER,TEMP,VDD[,RES_CAP]",
                         help="process corner, temperature in C, supply in V, and res and cap low or high")
-    parser.add_argument("--run-dir", type=cli.output_folder,
+    parser.add_argument("--run-dir", type=arguments.output_folder,
                         help="run folder (default: a new one under build/measure)")
     args = parser.parse_args(argv)
     try:
@@ -307,7 +309,7 @@ def main(argv=None):
     try:
         design = records.load(args.design)
         run_dir = Path(args.run_dir) if args.run_dir else new_run_dir(corner, temp, vdd, res_cap)
-    except (records.DesignError, kit.KitError) as error:
+    except (records.DesignError, paths.KitError) as error:
         print(f"lacon measure: {error}", file=sys.stderr)
         return 1
     except OSError as error:
@@ -317,7 +319,7 @@ def main(argv=None):
     print(f"* run folder {run_dir}")
     try:
         found = measure(design, corner, temp, vdd, res_cap, run_dir)
-    except (MeasureError, kit.KitError) as error:
+    except (MeasureError, paths.KitError) as error:
         print(f"lacon measure: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

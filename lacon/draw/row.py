@@ -1,9 +1,9 @@
 """A row of MOS fingers that share diffusion, painted with Magic's own layers."""
 from dataclasses import dataclass
 
-from lacon import rules
-from lacon.magic import Box, Layout
-from lacon.rules import snap
+from lacon.draw import rules
+from lacon.draw.magic import Box, Layout
+from lacon.draw.rules import snap
 
 FET_LAYER = {"nfet_01v8_lvt": "nfetlvt", "pfet_01v8_lvt": "pfetlvt"}
 DIFF_LAYER = {"nfet_01v8_lvt": "ndiff", "pfet_01v8_lvt": "pdiff"}

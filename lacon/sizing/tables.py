@@ -39,8 +39,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lacon import bins, cli, kit
-from lacon.kit import KitError
+from lacon import arguments
+from lacon.kit import paths
+from lacon.kit import points as kit
+from lacon.kit.paths import KitError
 
 FORMAT = 1
 VGS_MAX = 1.2
@@ -87,7 +89,7 @@ def table_path(corner, temp, folder="build/tables"):
 
 
 def _probe(model, index, name):
-    return f"@m.x{index}.m{bins.KIT_PREFIX}{model}[{name}]"
+    return f"@m.x{index}.m{kit.KIT_PREFIX}{model}[{name}]"
 
 
 # ---------------------------------------------------------------- DECK
@@ -105,7 +107,7 @@ def deck(points, corner, temp, vgs_step=VGS_STEP, vds_values=VDS_VALUES,
 
     Instance x<n> is points[n]; the indices in `skip` are left out.
     """
-    library = library or kit.root().joinpath(*LIBRARY)
+    library = library or paths.root().joinpath(*LIBRARY)
     lines = [f"* lacon gm/ID sweep, {corner}, {float(temp):g} C",
              f".lib {library} {corner}",
              f".temp {float(temp):g}",
@@ -124,7 +126,7 @@ def deck(points, corner, temp, vgs_step=VGS_STEP, vds_values=VDS_VALUES,
         nodes = "d g 0 b" if model.startswith("nfet") else "dp gp 0 bp"
         area = round(DIFFUSION_UM * w, 6)
         perimeter = round(2 * (w + DIFFUSION_UM), 6)
-        lines.append(f"x{index} {nodes} {bins.KIT_PREFIX}{model} w={w:g} l={l:g} nf=1 "
+        lines.append(f"x{index} {nodes} {kit.KIT_PREFIX}{model} w={w:g} l={l:g} nf=1 "
                      f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", "set appendwrite",
               "save v(g) v(d) v(b)"]
@@ -321,7 +323,7 @@ def _run_deck(job):
 # ---------------------------------------------------------------- BUILD
 
 def all_points():
-    return [(model, w, l) for model in bins.MODELS for w, l in bins.points(model)]
+    return [(model, w, l) for model in kit.MODELS for w, l in kit.points(model)]
 
 
 def parse_points(text):
@@ -333,10 +335,10 @@ def parse_points(text):
             model, w, l = fields[0], float(fields[1]), float(fields[2])
         except (IndexError, ValueError):
             raise TableError(f"cannot read point {item!r}, expected model:w:l") from None
-        if len(fields) != 3 or model not in bins.MODELS:
-            raise TableError(f"cannot read point {item!r}, expected model:w:l with a model of {bins.MODELS}")
+        if len(fields) != 3 or model not in kit.MODELS:
+            raise TableError(f"cannot read point {item!r}, expected model:w:l with a model of {kit.MODELS}")
         try:
-            binned = bins.is_binned(model, w, l)
+            binned = kit.is_binned(model, w, l)
         except KitError as exc:
             raise TableError(f"kit: {exc}") from None
         if not binned:
@@ -373,7 +375,7 @@ def _keep_wider(corner, temp, out, points, vgs, vds_values, vsb_values):
                          f"remove it or give another --out")
 
 
-def build(out="build/tables", points=None, corners=bins.CORNERS, temps=TEMPS, workers=WORKERS,
+def build(out="build/tables", points=None, corners=kit.CORNERS, temps=TEMPS, workers=WORKERS,
           vgs_step=VGS_STEP, vds_values=VDS_VALUES, vsb_values=VSB_VALUES, report=None):
     """Write one table file per corner and temperature; returns the paths.
 
@@ -381,7 +383,7 @@ def build(out="build/tables", points=None, corners=bins.CORNERS, temps=TEMPS, wo
     """
     try:
         points = all_points() if points is None else list(points)
-        library = kit.path(*LIBRARY)
+        library = paths.path(*LIBRARY)
     except KitError as exc:
         raise TableError(f"kit: {exc}") from None
     vgs = vgs_axis(vgs_step)
@@ -427,9 +429,9 @@ def build(out="build/tables", points=None, corners=bins.CORNERS, temps=TEMPS, wo
 def main(argv):
     parser = argparse.ArgumentParser(prog="lacon tables",
                                      description="gm/ID tables of the characterised points")
-    parser.add_argument("--out", type=cli.output_folder, default="build/tables")
-    parser.add_argument("--workers", type=cli.positive_int, default=WORKERS)
-    parser.add_argument("--corners", default=",".join(bins.CORNERS))
+    parser.add_argument("--out", type=arguments.output_folder, default="build/tables")
+    parser.add_argument("--workers", type=arguments.positive_int, default=WORKERS)
+    parser.add_argument("--corners", default=",".join(kit.CORNERS))
     parser.add_argument("--temps", default=",".join(f"{t:g}" for t in TEMPS))
     parser.add_argument("--points", help="model:w:l,... (default: every characterised point)")
     parser.add_argument("--vgs-step", type=float, default=VGS_STEP)
@@ -448,7 +450,7 @@ def main(argv):
     start_children = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         points = parse_points(args.points) if args.points else all_points()
-        paths = build(args.out, points, [c.strip() for c in args.corners.split(",")],
+        decks = build(args.out, points, [c.strip() for c in args.corners.split(",")],
                       _values(args.temps, "temperatures"), args.workers, args.vgs_step,
                       _values(args.vds_values, "VDS values"), _values(args.vsb_values, "VSB values"),
                       report=print)
@@ -460,7 +462,7 @@ def main(argv):
     for who, start in ((resource.RUSAGE_SELF, start_self), (resource.RUSAGE_CHILDREN, start_children)):
         now = resource.getrusage(who)
         cpu += (now.ru_utime - start.ru_utime) + (now.ru_stime - start.ru_stime)
-    print(f"tables: {len(paths)} decks, {len(points)} points, {args.workers} workers, "
+    print(f"tables: {len(decks)} decks, {len(points)} points, {args.workers} workers, "
           f"wall {wall:.1f} s, CPU {cpu:.1f} s")
     return 0
 
@@ -551,7 +553,7 @@ def _checked(corner, temp, folder):
 
 
 def _same_point(a, b):
-    tolerance = bins.TOL_UM + 1e-9
+    tolerance = kit.TOL_UM + 1e-9
     return a[0] == b[0] and abs(a[1] - b[1]) <= tolerance and abs(a[2] - b[2]) <= tolerance
 
 
@@ -572,7 +574,7 @@ def missing_points(points, corner, temp, folder="build/tables"):
 def load(model, w, l, corner, temp, folder="build/tables"):
     """The table of one characterised point at one corner and temperature."""
     path, key, header = _checked(corner, temp, folder)
-    tolerance = bins.TOL_UM + 1e-9
+    tolerance = kit.TOL_UM + 1e-9
     for index, (held_model, held_w, held_l) in enumerate(zip(header["models"], header["w"], header["l"])):
         if held_model == model and abs(held_w - w) <= tolerance and abs(held_l - l) <= tolerance:
             return Table(model, float(held_w), float(held_l), corner, float(temp),
@@ -611,9 +613,9 @@ class Table:
     @property
     def avt_mv_um(self):
         try:
-            design = bins.avt_design_mv_um
+            design = kit.avt_design_mv_um
         except AttributeError:
-            raise TableError("lacon.bins has no avt_design_mv_um, so the VT mismatch "
+            raise TableError("lacon.kit.points has no avt_design_mv_um, so the VT mismatch "
                              "coefficient is not known") from None
         try:
             return design(self.model, self.w, self.l)

@@ -1,7 +1,7 @@
 """Magic Tcl writer."""
 from dataclasses import dataclass, field
 
-from lacon.rules import snap
+from lacon.draw.rules import snap
 
 
 @dataclass(frozen=True)

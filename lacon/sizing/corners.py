@@ -10,9 +10,10 @@ from concurrent.futures import ProcessPoolExecutor
 from itertools import product
 from pathlib import Path
 
-from lacon import cli, hand, measure
-from lacon import design as records
-from lacon.kit import KitError
+from lacon import arguments
+from lacon.kit.paths import KitError
+from lacon.sizing import hand, measure
+from lacon.sizing import design as records
 
 LIMITS = Path("signoff/miller_ota.limits.toml")
 ROWS = {"dc_gain": "gain_db", "ugbw": "ugbw_mhz", "phase_margin": "pm_deg", "supply_current": "idd_ua"}
@@ -109,7 +110,7 @@ def label(job):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon corners")
     parser.add_argument("design", help="design record")
-    parser.add_argument("--workers", type=cli.positive_int, default=WORKERS)
+    parser.add_argument("--workers", type=arguments.positive_int, default=WORKERS)
     parser.add_argument("--tables", default="build/tables", help="gm/ID tables for the hand figures")
     parser.add_argument("--passives", action="store_true",
                         help="also every condition with res and cap low and high")

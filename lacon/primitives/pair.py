@@ -1,11 +1,12 @@
 """Differential pair with dummies: interdigitated (ABAB) or common-centroid (ABBA)."""
 from dataclasses import dataclass
 
-from lacon import bins, rules
-from lacon.circuit import Circuit, Mos
-from lacon.magic import Box, Layout
-from lacon.row import column_m1, draw_row
-from lacon.rules import snap
+from lacon.draw import rules
+from lacon.draw.circuit import Circuit, Mos
+from lacon.draw.magic import Box, Layout
+from lacon.draw.row import column_m1, draw_row
+from lacon.draw.rules import snap
+from lacon.kit import points as kit
 
 SIGNALS = ["inp", "inn", "outp", "outn", "tail"]
 
@@ -28,7 +29,7 @@ class DiffPair:
     gate_gap: float = rules.contacted_gate_gap()
 
     def __post_init__(self):
-        if not bins.is_binned(self.model, self.w, self.l):
+        if not kit.is_binned(self.model, self.w, self.l):
             raise ValueError(f"{self.model} W {self.w} L {self.l} is not a characterised point")
         if self.fingers < 2 or self.fingers % 2:
             raise ValueError("fingers a side must be even, because fingers pair up on a shared drain")

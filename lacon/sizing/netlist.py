@@ -3,11 +3,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from lacon import cli
-from lacon import design as records
-from lacon.circuit import Circuit, Mos, Passive
-from lacon.kit import KitError
-from lacon.pair import DiffPair
+from lacon import arguments
+from lacon.draw.circuit import Circuit, Mos, Passive
+from lacon.kit.paths import KitError
+from lacon.primitives.pair import DiffPair
+from lacon.sizing import design as records
 
 NAME = "miller_ota"
 PORTS = ["inp", "inn", "out", "ib", "vdd", "vss"]
@@ -74,7 +74,7 @@ def subcircuit(design):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon netlist")
     parser.add_argument("design", help="design record, designs/miller_ota/design.toml")
-    parser.add_argument("-o", "--output", type=cli.output_file, help="file to write (default: standard output)")
+    parser.add_argument("-o", "--output", type=arguments.output_file, help="file to write (default: standard output)")
     args = parser.parse_args(argv)
     try:
         text = subcircuit(records.load(args.design))

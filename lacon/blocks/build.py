@@ -5,9 +5,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lacon import cli, design, kit, netlist, xschem
-from lacon.cells import PRIMITIVE_SYMBOLS, TEST_CELLS
-from lacon.magic import script
+from lacon import arguments
+from lacon.blocks.cells import PRIMITIVE_SYMBOLS, TEST_CELLS
+from lacon.draw import xschem
+from lacon.draw.magic import script
+from lacon.kit import paths
+from lacon.sizing import design, netlist
 
 RECORD = Path("designs/miller_ota/design.toml")
 DECK_WRITER = Path("benches/write_decks.py")
@@ -18,7 +21,7 @@ class BuildError(RuntimeError):
 
 
 def magicrc():
-    return kit.path("libs.tech", "magic", f"{kit.NAME}.magicrc")
+    return paths.path("libs.tech", "magic", f"{paths.NAME}.magicrc")
 
 
 def run_magic(tcl_path, log_path):
@@ -87,14 +90,14 @@ def ready(names):
         magicrc()
     if shutil.which("xschem") is None:
         raise BuildError("xschem is not on PATH")
-    kit.path("libs.tech", "xschem", "xschemrc")
+    paths.path("libs.tech", "xschem", "xschemrc")
     return record
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon build")
     parser.add_argument("cells", nargs="*", help="test cells (default: all)")
-    parser.add_argument("--out", type=cli.output_folder, default="build")
+    parser.add_argument("--out", type=arguments.output_folder, default="build")
     args = parser.parse_args(argv)
     out = Path(args.out)
     names = args.cells or list(TEST_CELLS) + [netlist.NAME]
@@ -118,7 +121,7 @@ def main(argv=None):
             build_netlist(name, schematic, out)
             print(f"built {name}")
         build_symbols(out)
-    except (BuildError, xschem.XschemError, design.DesignError, kit.KitError) as error:
+    except (BuildError, xschem.XschemError, design.DesignError, paths.KitError) as error:
         print(f"lacon build: {error}", file=sys.stderr)
         return 1
     except OSError as error:

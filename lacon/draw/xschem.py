@@ -5,8 +5,8 @@ import subprocess
 from functools import lru_cache
 from pathlib import Path
 
-from lacon import kit
-from lacon.circuit import Circuit
+from lacon.draw.circuit import Circuit
+from lacon.kit import paths
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2\n* written by lacon.xschem\n}\n"
 
@@ -37,8 +37,8 @@ def _check_name(name, what):
 
 def _kit_dir():
     try:
-        return kit.path("libs.tech", "xschem")
-    except kit.KitError as error:
+        return paths.path("libs.tech", "xschem")
+    except paths.KitError as error:
         raise XschemError(f"no xschem library: {error}") from error
 
 

@@ -30,12 +30,12 @@ eroded by just under half of it (at twice the scale, so by a half dbu too)
 before holes are looked for, so pieces touching at a corner stay open.  A
 ring may have several holes (a tap bar between two rows of devices); the
 pair passes when all its diff lies in the holes of one such ring, clear of
-the tap, and the ring is strapped as lacon/ring.py draws it: licon on the
-tap, li1, mcon, a met1 loop round the pair, and no point of the ring farther
-than STRAP_REACH from a licon and an mcon of that strap.  Otherwise the first
-that applies is reported: ring not strapped, ring not tying the body, ring of
-the wrong kind, pair split over separate rings, pair crossing a ring, pair
-not inside any closed tap ring.
+the tap, and the ring is strapped as lacon/primitives/ring.py draws it:
+licon on the tap, li1, mcon, a met1 loop round the pair, and no point of the
+ring farther than STRAP_REACH from a licon and an mcon of that strap.
+Otherwise the first that applies is reported: ring not strapped, ring not
+tying the body, ring of the wrong kind, pair split over separate rings, pair
+crossing a ring, pair not inside any closed tap ring.
 """
 
 import gzip
@@ -44,7 +44,7 @@ import sys
 
 import klayout.db as kdb
 
-from lacon import rules
+from lacon.draw import rules
 
 PAIR_PREFIX = "lacon_diffpair"
 
@@ -73,7 +73,7 @@ LABELS = {"poly": (66, 5), "li1": (67, 5), "met1": (68, 5), "met2": (69, 5),
 
 # A ring is strapped along its length when no point of its tap is farther
 # than this from a licon and from an mcon of its strap (contacts at most
-# about 2 um apart); lacon/ring.py draws contacts all along each side.
+# about 2 um apart); lacon/primitives/ring.py draws contacts all along each side.
 STRAP_REACH = 1.0
 # The strap's met1 loop is looked for within this of the ring's bounding box.
 STRAP_NEIGHBOURHOOD = 10.0

@@ -6,9 +6,9 @@ import sys
 from dataclasses import dataclass
 from functools import cache
 
-from lacon import bins
-from lacon.kit import KitError
-from lacon.pair import DiffPair
+from lacon.kit import points as kit
+from lacon.kit.paths import KitError
+from lacon.primitives.pair import DiffPair
 
 # The sigma of 40 samples scatters by about 11 %, and a factor of 2 must still be caught.
 FACTOR = 1.4
@@ -45,12 +45,12 @@ def pair_sigma_mv(model, w, l, fingers, avt_mv_um=None):
 
     The VT mismatch is that of the combined models unless `avt_mv_um` is given.
     """
-    if model not in bins.MODELS:
+    if model not in kit.MODELS:
         raise KeyError(f"no VT mismatch figure for {model}")
     area = w * l * fingers
     if area <= 0:
         raise ValueError("device area must be positive")
-    avt = bins.avt_sim_mv_um(model) if avt_mv_um is None else avt_mv_um
+    avt = kit.avt_sim_mv_um(model) if avt_mv_um is None else avt_mv_um
     return avt * math.sqrt(2 / area)
 
 
@@ -127,10 +127,10 @@ def compare(report):
         # The samples are drawn by the combined models, so their coefficient gives the
         # estimate compared.  In 300-device runs the VT spread of the PMOS at W 3, L 1 and
         # W 5, L 2 came to 11.0 and 11.2 mV um, against 10.89 in the combined models and
-        # 13.89 per bin (lacon.bins has the table), so the per-bin estimate is only printed.
+        # 13.89 per bin (lacon.kit.points has the table), so the per-bin estimate is only printed.
         estimate = pair_sigma_mv(pair.model, pair.w, pair.l, pair.fingers)
         estimate_bin = pair_sigma_mv(pair.model, pair.w, pair.l, pair.fingers,
-                                     bins.avt_bin_mv_um(pair.model, pair.w, pair.l))
+                                     kit.avt_bin_mv_um(pair.model, pair.w, pair.l))
         if value <= 0:
             results.append(Result(row, cell, value, estimate, estimate_bin, False, "sampled sigma is not positive"))
             continue

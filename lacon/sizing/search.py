@@ -15,9 +15,12 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import NamedTuple
 
-from lacon import bins, cli, corners, hand, kit, measure, netlist
-from lacon import design as records
-from lacon.cache import Cache, CacheError, digest
+from lacon import arguments
+from lacon.kit import paths
+from lacon.kit import points as kit
+from lacon.sizing import corners, hand, measure, netlist
+from lacon.sizing import design as records
+from lacon.sizing.cache import Cache, CacheError, digest
 
 ROOT = measure.ROOT
 START = ROOT / "designs" / "miller_ota" / "hand.toml"
@@ -102,7 +105,7 @@ class Space:
     and sink share one point, because they mirror M8."""
 
     def __init__(self):
-        self.points = {model: [(round(w, 6), round(l, 6)) for w, l in bins.points(model)]
+        self.points = {model: [(round(w, 6), round(l, 6)) for w, l in kit.points(model)]
                        for model in (NFET, PFET)}
         self.known = {model: set(points) for model, points in self.points.items()}
         self.admitted = set()
@@ -221,7 +224,7 @@ def _run(job):
     folder = Path(run_root) / f"worker_{os.getpid()}_{threading.get_ident()}"
     try:
         return simulate(design, run, folder, deck, post)
-    except (measure.MeasureError, kit.KitError) as error:
+    except (measure.MeasureError, paths.KitError) as error:
         return {"error": str(error) or type(error).__name__}
 
 
@@ -238,8 +241,8 @@ def pm_target(run):
 def pelgrom_mv(design, typical):
     """Offset sigma from the device areas and design coefficients, gm3/gm1 from the tt run."""
     pair, load = design.pair, design.load
-    return hand.offset_sigma_mv(bins.avt_design_mv_um(pair.model, pair.w, pair.l), pair.gate_area,
-                                bins.avt_design_mv_um(load.model, load.w, load.l), load.gate_area,
+    return hand.offset_sigma_mv(kit.avt_design_mv_um(pair.model, pair.w, pair.l), pair.gate_area,
+                                kit.avt_design_mv_um(load.model, load.w, load.l), load.gate_area,
                                 typical["gm3_us"] / typical["gm1_us"])
 
 
@@ -856,11 +859,11 @@ def main(argv=None):
     parser.add_argument("--random", action="store_true", help="draw candidates at random from the whole space")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--start", default=str(START), help="design record to start from")
-    parser.add_argument("--out", type=cli.output_file, default=str(OUT), help="where the chosen design is written")
-    parser.add_argument("--cache", type=cli.output_file, default=str(CACHE), help="SQLite file of finished runs")
+    parser.add_argument("--out", type=arguments.output_file, default=str(OUT), help="where the chosen design is written")
+    parser.add_argument("--cache", type=arguments.output_file, default=str(CACHE), help="SQLite file of finished runs")
     parser.add_argument("--record", action="store_true",
                         help=f"run both methods over {RECORD_SEEDS} seeds and write {RECORD.relative_to(ROOT)}")
-    parser.add_argument("--record-out", type=cli.output_file,
+    parser.add_argument("--record-out", type=arguments.output_file,
                         help=f"where the record is written (default {RECORD.relative_to(ROOT)}, "
                              f"at --budget {RECORD_BUDGET} only)")
     args = parser.parse_args(argv)
@@ -873,7 +876,7 @@ def main(argv=None):
                      f"of --budget {RECORD_BUDGET} over {RECORD_SEEDS} seeds; give --record-out FILE")
     written = ("--record-out", args.record_out or RECORD) if args.record else ("--out", args.out)
     try:
-        cli.probe_file(written[1])
+        arguments.probe_file(written[1])
     except OSError as error:
         parser.error(f"argument {written[0]}: cannot write {written[1]}: {error.strerror or error}")
 
@@ -896,7 +899,7 @@ def main(argv=None):
             return 1
         write_chosen(search, args.out, command)
     except (SearchError, CacheError, records.DesignError, corners.CornerError, hand.HandError,
-            kit.KitError) as error:
+            paths.KitError) as error:
         print(f"lacon search: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.out}")

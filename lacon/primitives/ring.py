@@ -1,9 +1,9 @@
 """Guard ring: a closed, contacted tap ring strapped on metal1."""
 from dataclasses import dataclass
 
-from lacon import rules
-from lacon.magic import Box, Layout
-from lacon.rules import snap
+from lacon.draw import rules
+from lacon.draw.magic import Box, Layout
+from lacon.draw.rules import snap
 
 TAP_WIDTH = snap(2 * rules.LICON_7_TAP_ENCLOSURE_ONE_DIR + rules.LICON_1_SIZE)
 CLEARANCE = 0.6             # placed group to the ring's inner edge

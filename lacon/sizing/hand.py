@@ -7,9 +7,11 @@ from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
-from lacon import bins, cli, tables
-from lacon.design import Capacitor, Design, DesignError, Group, Resistor
-from lacon.kit import KitError
+from lacon import arguments
+from lacon.kit import points as kit
+from lacon.kit.paths import KitError
+from lacon.sizing import tables
+from lacon.sizing.design import Capacitor, Design, DesignError, Group, Resistor
 
 LIMITS = Path("signoff/miller_ota.limits.toml")
 RECORD = Path("designs/miller_ota/hand.toml")
@@ -265,8 +267,8 @@ def estimate(design, condition, lookup):
 def offset_of(design, typical):
     gm3_over_gm1 = typical.figures["gm3_over_gm1"]
     pair, load = design.pair, design.load
-    return offset_sigma_mv(bins.avt_design_mv_um(pair.model, pair.w, pair.l), pair.gate_area,
-                           bins.avt_design_mv_um(load.model, load.w, load.l), load.gate_area, gm3_over_gm1)
+    return offset_sigma_mv(kit.avt_design_mv_um(pair.model, pair.w, pair.l), pair.gate_area,
+                           kit.avt_design_mv_um(load.model, load.w, load.l), load.gate_area, gm3_over_gm1)
 
 
 def floors(rows):
@@ -316,8 +318,8 @@ def area_estimate_um2(design):
 
 def choices():
     """The discrete options that the hand pass weighs, all on characterised points."""
-    nfet = [p for p in bins.points("nfet_01v8_lvt") if p[1] >= 2]
-    pfet = [p for p in bins.points("pfet_01v8_lvt") if p[1] >= 2 and p[0] >= 3]
+    nfet = [p for p in kit.points("nfet_01v8_lvt") if p[1] >= 2]
+    pfet = [p for p in kit.points("pfet_01v8_lvt") if p[1] >= 2 and p[0] >= 3]
     pair = [(p, f) for p in nfet for f in (2, 4, 8) if 30 <= p[0] * p[1] * f <= 70]
     load = [(p, f) for p in pfet if p[1] <= 8 for f in range(2, 17, 2) if 60 <= p[0] * p[1] * f <= 200]
     cs_lengths = sorted({p[1] for p in pfet if p[1] <= 4})
@@ -392,7 +394,7 @@ def hand_pass(folder="build/tables", ib_ua=1.0, log=print, rows=None):
             if 1 + k5 + k7 > (floor["current"] if "current" in given_way else TARGETS["idd_ua"]) / ib_ua:
                 continue
             cs_point = (load[0][0], cs_l)
-            if not bins.is_binned("pfet_01v8_lvt", *cs_point):
+            if not kit.is_binned("pfet_01v8_lvt", *cs_point):
                 continue
             try:
                 draft = assemble(ib_ua, pair, load, cs_point, bias, k5, k7, 10, 5)
@@ -455,8 +457,8 @@ def report(design, estimates, missed, given_way, log=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacon hand")
     parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--out", type=cli.output_file, default=str(RECORD))
-    parser.add_argument("--ib-ua", type=cli.positive_number, default=1.0)
+    parser.add_argument("--out", type=arguments.output_file, default=str(RECORD))
+    parser.add_argument("--ib-ua", type=arguments.positive_number, default=1.0)
     args = parser.parse_args(argv)
     try:
         rows = limits()

@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import MISSING, dataclass, field, fields, replace
 from pathlib import Path
 
-from lacon import bins
+from lacon.kit import points as kit
 
 GROUPS = ("pair", "load", "tail", "bias", "cs", "sink")
 MODEL_OF = {"pair": "nfet_01v8_lvt", "load": "pfet_01v8_lvt", "tail": "nfet_01v8_lvt",
@@ -135,7 +135,7 @@ def check(design):
     for name, group in design.groups().items():
         if group.model != MODEL_OF[name]:
             problems.append(f"[{name}] model {group.model}, expected {MODEL_OF[name]}")
-        elif not bins.is_binned(group.model, group.w, group.l):
+        elif not kit.is_binned(group.model, group.w, group.l):
             problems.append(f"[{name}] {group.model} W {group.w:g} L {group.l:g} is not a characterised point")
         if not isinstance(group.fingers, int) or group.fingers < 1:
             problems.append(f"[{name}] fingers must be a whole number of at least 1")
@@ -143,7 +143,7 @@ def check(design):
         problems.append("[pair] fingers a side must be even")
     if not isinstance(design.cc.units, int) or design.cc.units < 1 or design.cc.unit_um <= 0:
         problems.append("[cc] needs a positive unit side and a whole unit count")
-    if not any(abs(design.rz.w_um - w) < 1e-6 for w in bins.resistor_widths()):
+    if not any(abs(design.rz.w_um - w) < 1e-6 for w in kit.resistor_widths()):
         problems.append(f"[rz] width {design.rz.w_um:g} um is not a kit width of res_xhigh_po")
     if design.rz.squares <= 0 or not isinstance(design.rz.segments, int) or design.rz.segments < 1:
         problems.append("[rz] needs positive squares and a whole segment count")

@@ -47,3 +47,18 @@ CI runs `.ci/run`, which calls the two commands above on a fresh clone and print
 | `python3 -m lacon check pelgrom REPORT` | compares the offset sigma of every offset row in a sign-off `report.json` of the primitives with its Pelgrom estimate, within a factor of 1.4, and fails on a row it does not know or a report whose verdict is not PASS or OPEN |
 
 The `lacon` entry point runs the same commands. We use `python3 -m lacon` in the Makefile and CI because `signoff` plants its faults in copies of the project, where the installed entry point would still run the original.
+
+## Package
+
+The library is split into subpackages that stand on floors. A module imports only from its own subpackage or from a lower floor, and `tests/test_floors.py` holds every module to that.
+
+| Floor | Subpackage | Contains |
+|---|---|---|
+| 0 | `lacon/kit/` | the kit's paths, its characterised points with their mismatch coefficients, the passives' widths and ranges, and the kit's scale |
+| 1 | `lacon/draw/` | layout rules, the Magic writer, rows of fingers, the xschem writer and circuits |
+| 2 | `lacon/primitives/` | one module a primitive: the differential pair and the guard ring |
+| 3 | `lacon/sizing/` | gm/ID tables, the hand pass, the design record, the op-amp's netlist, measurement, corners, the search and its cache |
+| 3 | `lacon/checks/` | the bins, rings and Pelgrom checks |
+| 4 | `lacon/blocks/` | the test cells of the primitives and their build |
+
+Sizing and checks share a floor, so neither imports the other. The argument types of the commands are kept in `lacon/arguments.py` on floor 0, because every command module uses them. `lacon/cli.py` and `lacon/__main__.py` stand above every floor and name each command's module in a table.
