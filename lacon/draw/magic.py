@@ -49,6 +49,7 @@ class Layout:
     labels: list = field(default_factory=list)     # (net, layer, Box)
     uses: list = field(default_factory=list)
     ports: dict = field(default_factory=dict)      # net -> (layer, Box) where it may be reached
+    edges: dict = field(default_factory=dict)      # net -> [(layer, Box)] on the cell's boundary
 
     def paint(self, layer, box):
         self.paints.append((layer, box))
@@ -56,6 +57,10 @@ class Layout:
 
     def label(self, net, layer, box):
         self.labels.append((net, layer, box))
+
+    def edge(self, net, layer, box):
+        self.edges.setdefault(net, []).append((layer, box))
+        self.ports.setdefault(net, (layer, box))
 
     def place(self, cell, name, x=0.0, y=0.0):
         self.uses.append(Use(cell, name, x, y))

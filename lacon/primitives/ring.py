@@ -59,3 +59,61 @@ class GuardRing:
         m1_half = (rules.CT_1_SIZE + 2 * rules.M1_5_MCON_ENCLOSURE_ONE_DIR) / 2
         centre = self.inner.grown(self.clearance + TAP_WIDTH / 2)
         return centre.grown(-m1_half)
+
+
+# ENCLOSED GROUP
+def enclose(name, inner, kind="p", clearance=CLEARANCE):
+    """`inner` placed in a ring of its own. The ring's net is joined to every edge of
+    `inner` on that net, and every other edge is carried across the ring on its layer to the
+    outer boundary, so that a block reaches each port without entering the ring."""
+    ring = GuardRing(f"{name}_ring", inner.bbox(), kind=kind, clearance=clearance)
+    cell = Layout(name)
+    cell.place(inner, "xinner")
+    ring_cell = ring.layout()
+    cell.place(ring_cell, "xring")
+    inside, hole, outer = inner.bbox(), ring.hole(), ring_cell.bbox()
+    overlap = 0.1                       # into the ring's metal1
+    for net, pieces in inner.edges.items():
+        for layer, box in pieces:
+            sides = _sides_touched(box, inside)
+            if not sides:
+                raise ValueError(f"{inner.name}: edge {net} at {box} is not on the cell's boundary")
+            for side in sides:
+                if net == ring.net:
+                    if layer != "metal1":
+                        raise ValueError(f"{inner.name}: the ring joins {net} on metal1 only, not {layer}")
+                    reach = _reach(box, side, hole.grown(overlap), inside)
+                    cell.paint(layer, reach)
+                    continue
+                if layer in ("metal1", "locali"):
+                    raise ValueError(f"{inner.name}: {net} on {layer} can't cross the ring")
+                reach = _reach(box, side, outer, inside)
+                cell.paint(layer, reach)
+                cell.edge(net, layer, reach)
+    for side in ring.sides(snap(rules.CT_1_SIZE + 2 * rules.M1_5_MCON_ENCLOSURE_ONE_DIR)):
+        cell.edge(ring.net, "metal1", side)
+    return cell
+
+
+def _sides_touched(box, bound, tolerance=1e-6):
+    sides = []
+    if box.x0 <= bound.x0 + tolerance:
+        sides.append("left")
+    if box.x1 >= bound.x1 - tolerance:
+        sides.append("right")
+    if box.y0 <= bound.y0 + tolerance:
+        sides.append("bottom")
+    if box.y1 >= bound.y1 - tolerance:
+        sides.append("top")
+    return sides
+
+
+def _reach(box, side, target, inside):
+    """The strip that carries `box` from the inner boundary out to `target`'s edge."""
+    if side == "left":
+        return Box(snap(target.x0), box.y0, snap(box.x0 + 0.01), box.y1)
+    if side == "right":
+        return Box(snap(box.x1 - 0.01), box.y0, snap(target.x1), box.y1)
+    if side == "bottom":
+        return Box(box.x0, snap(target.y0), box.x1, snap(box.y0 + 0.01))
+    return Box(box.x0, snap(box.y1 - 0.01), box.x1, snap(target.y1))
