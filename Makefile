@@ -42,9 +42,13 @@ signoff: $(INSTALLED)
 pelgrom: $(INSTALLED)
 	$(PYTHON) -m lacon check pelgrom build/signoff/primitives/report.json
 
-# own checks on the built cells
+# own checks on the built cells, and on the op-amp's extracted netlist
 check: $(INSTALLED)
 	$(PYTHON) -m lacon check bins --least-l 0.35 build/spice/*.spice
+	signoff extract signoff/miller_ota.toml miller_ota
+	$(PYTHON) -m lacon check bins --least-l 0.35 build/extracted/miller_ota.spice
+	$(PYTHON) -m lacon check rings build/gds/miller_ota.gds
+	$(PYTHON) -m lacon check ring-resistance --cell 'lacon_ring_*' build/gds/lacon_pair_cc.gds build/gds/lacon_pair_pmos.gds
 
 # Two tests read built files, so a missing build/ is built first.
 test: $(INSTALLED)

@@ -21,7 +21,8 @@ let slope = deriv(delta)
 meas dc vos when delta=0
 meas dc gm find slope when delta=0
 let offset_mv = vos * 1000
+let offset_uv = vos * 1e6
 let gm_us = gm * 1e6
-print offset_mv gm_us
+print offset_mv offset_uv gm_us
 .endc
 .end

@@ -88,7 +88,7 @@ def read_netlist(paths):
 
 
 def transistors(top, cells):
-    """Every transistor below the top level: (ngspice name prefix, exact, drain, source).
+    """Every transistor below the top level: (ngspice name prefix, exact, drain, source, gate, body).
 
     A kit transistor is a subcircuit whose own M element ngspice names after the
     instance path, so only the path up to the element is known. A bare M line
@@ -100,7 +100,7 @@ def transistors(top, cells):
             here = f"{path}.{name}" if path else name
             nets = [outer.get(n, f"{path}.{n}" if path and n != "0" else n) for n in nodes]
             if cell is None:
-                found.append((f"m.{here}" if path else here, True, nets[0], nets[2]))
+                found.append((f"m.{here}" if path else here, True, nets[0], nets[2], nets[1], nets[3]))
             elif cell in cells:
                 inner = cells[cell]
                 if len(inner["ports"]) != len(nets):
@@ -109,7 +109,7 @@ def transistors(top, cells):
             elif KIT_MOS.match(cell):
                 if len(nets) != 4:
                     raise MarginError(f"{here} is a {cell} with {len(nets)} nodes, not 4")
-                found.append((f"m.{here}.", False, nets[0], nets[2]))
+                found.append((f"m.{here}.", False, nets[0], nets[2], nets[1], nets[3]))
 
     walk(top, "", {})
     return found
@@ -186,9 +186,11 @@ def margin(folder):
     top, cells = read_netlist([files["run.sp"], files["cells.spice"]])
     devices = match(points, transistors(top, cells))
 
+    # A dummy between two nets, such as a centre dummy of a mirror, is held off with its
+    # gate on its body, so it has no saturation to lose.
     least, dummies = None, 0
-    for name, (key, _, drain, source) in devices.items():
-        if drain == source:
+    for name, (key, _, drain, source, gate, body) in devices.items():
+        if drain == source or gate == body:
             dummies += 1
             continue
         point = points[name]
@@ -196,7 +198,7 @@ def margin(folder):
         if least is None or value < least[0]:
             least = (value, key.removeprefix("m.").rstrip("."), point, drain, source)
     if least is None:
-        raise MarginError("every transistor has drain and source on one net")
+        raise MarginError("every transistor is a dummy")
     return least, len(devices), dummies
 
 
@@ -215,7 +217,7 @@ def main():
     print(f"sat_margin_mv = {value:.3f}")
     print(f"* least at {name} with drain {drain} and source {source}, "
           f"vds {point['vds']:.4f} V and vdsat {point['vdsat']:.4f} V")
-    print(f"* {count} transistors, {dummies} skipped with drain and source on one net")
+    print(f"* {count} transistors, {dummies} skipped as dummies (drain and source on one net, or gate on the body)")
     return 0
 
 

@@ -33,7 +33,7 @@ First review
      - In an ABBA pair a dummy that abuts the end drain of M1, with gate, source and bulk on ``vss``, extracts as an nfet on that drain. The layout has one device more than the schematic and LVS fails. Mirrors and arrays have the same hazard.
      - serious
      - A dummy either has all four terminals on one rail net, or it shares the end diffusion and is written into the schematic with its real connections. Both forms, and a shared-diffusion dummy left out of the schematic, were tried through ``signoff`` LVS on a small painted cell.
-     - ``signoff`` LVS on both pair test cells (``lacon_pair_cc``, ``lacon_pair_ic``) of the primitives configuration, whose dummies share the tail diffusion and are in the schematic. ``tests/test_pair.py`` checks that every dummy is either on one rail or in the schematic with the nets that its layout gives it. Mirror and array are not built yet (listed in ``signoff/pending`` as ``unbuilt:primitive:mirror`` and ``unbuilt:primitive:unit_array``).
+     - ``signoff`` LVS on every test cell of the primitives configuration and on the op-amp. The common-centroid pairs' dummies share the end drains, the interdigitated pair's share the tail, the mirrors' end and centre dummies share a drain, and each is in the schematic with those nets. The array's end dummies sit wholly on the rail and are dropped. ``tests/test_pair.py``, ``tests/test_mirror.py`` and ``tests/test_array.py`` check that every dummy is either on one rail or in the schematic with the nets that its layout gives it.
    * - R4
      - The tt discrete files carry 35 lines after their last bin that reuse bin numbers and have no parameters (nfet W 2.04, L 6.0, for example). They are absent from the other corners. A tail drawn at W 2.04, L 6.0 would have passed the binning check.
      - serious
@@ -43,7 +43,7 @@ First review
      - With the Rz strip open the node between Rz and Cc has no DC path. ngspice stops on a singular matrix after gmin and source stepping fail, and a void run is no catch, so only the LVS half of the fault would be delivered.
      - serious
      - The op-amp's configuration sets ``rshunt=1e12`` in its spice options. In a schematic check the opened design gave a phase margin of -27 deg and the clean gain moved by 0.0003 dB. The clean figures are compared with and without it.
-     - ``signoff/miller_ota.toml`` sets the option. With and without it, ``signoff sim`` at tt, 27 C, 1.2 V gave the same gain, UGBW and phase margin to five digits, and offsets about 1 uV apart (``doc/miller_ota.rst``). The fault itself needs the layout (listed in ``signoff/pending`` as ``unbuilt:fault:rz_open_phase_margin`` and ``unbuilt:fault:rz_open_lvs``).
+     - ``signoff/miller_ota.toml`` sets the option. With and without it, ``signoff sim`` on the schematic at tt, 27 C, 1.2 V gave the same UGBW and phase margin to five digits, gains 0.001 dB apart and offsets about 0.1 uV apart (``doc/miller_ota.rst``). The op-amp's ``[[fault]]`` entries ``rz_open_lvs`` and ``rz_open_phase_margin`` open the strip in the extracted layout and are caught by ``lvs`` and ``spec:phase_margin``.
    * - R6
      - A gate pitch below the 0.21 um poly spacing, with L of 2 to 4 um, makes neighbouring gates overlap. Magic allows touching poly, so DRC reports nothing, and the merged gate is a different device that only LVS sees.
      - serious
@@ -164,27 +164,27 @@ cover of a row is not built yet, the row names the open issue that builds it.
      - A ring-only test cell holds no device, and the sign-off's LVS refuses a cell whose schematic holds none. A second port on the ring net either shorts two schematic nets or reads about 0 Ohm through a 1 mOhm tie. Magic's resistance extraction can also fail on a cell with no MOS, which the capacitor and resistor cells are.
      - serious
      - The ring's resistance from its farthest point to its port is our own measurement, on Magic's resistance extraction of a ring cell, against a hand figure from the sheet and contact resistances. The capacitor and resistor test cells take ``parasitics = "c"``.
-     - Not built yet. Issue "Primitives III" builds the ring measurement with its tests and the two test cells (``unbuilt:bench:guard_ring``, ``unbuilt:primitive:cap_mim``, ``unbuilt:primitive:rz_strip``).
+     - ``lacon check ring-resistance`` on the rings of ``lacon_pair_cc`` and ``lacon_pair_pmos`` (13.09 and 9.58 Ohm against 13.36 and 9.82 Ohm by hand, ``doc/guard_ring.rst``), run by ``make``, with ``tests/test_ring_resistance.py``. ``lacon_cap_cc`` and ``lacon_res_rz`` pass DRC, LVS and extraction with ``parasitics = "c"`` in the primitives configuration.
    * - R18
      - Two 10 um MIM units 0.84 um apart (capm.2a), each on its own metal3 plate joined by a metal3 strap, give 8 capm.11 errors in Magic's full DRC. One continuous metal3 sheet under both is clean. The KLayout deck's capm.2b also wants 1.2 um between bottom plates unless metal3 fills the gap.
      - moderate
      - The capacitor draws one continuous metal3 bottom plate under the whole grid, and the area estimate is taken from that drawing.
-     - Not built yet. Issue "Primitives III" builds the capacitor and its test cell, whose DRC runs under the sign-off.
+     - ``lacon_cap_cc`` (7 units of 10 um on one metal3 plate) and ``lacon_cap_small`` pass Magic's full rules and the KLayout deck under the sign-off, and so does the op-amp with the capacitor beside its tracks. ``tests/test_capacitor.py`` holds the plate continuous under every unit.
    * - R19
      - The load's 3 : 3 and the bias mirror's 1 : 2 : 7 have no exact common centroid. M4's three positions would have to sum to 7.5 and M7's seven to 31.5, and shared drains push odd-count devices to the row ends.
      - moderate
      - The mirror prints each output's centroid error in finger pitches and holds it to half a pitch or less. A centre dummy may be added to reach that.
-     - Not built yet. Issue "Primitives II, part 2" builds the mirror with unit tests on 1 : 1, 3 : 3 and 1 : 2 : 7 rows (``unbuilt:primitive:mirror``).
+     - ``tests/test_mirror.py`` works the centroid errors of 1 : 1, 3 : 3 and 1 : 2 : 7 rows by hand. The bias row takes one centre dummy and gives 0, 0 and +0.143 pitch, the load row +0.167 and -0.167 (``doc/mirror.rst``).
    * - R20
      - The Cc-quarter patch rewrote ``units = 7`` to ``units = 2``, which is 2/7 and not a quarter, and it no longer applies once the search moves ``cc.units``. An unappliable patch is an error, not a catch.
      - moderate
      - The fault is planted in the capacitor primitive's code, which halves the unit side for a quarter of the plate area at any count.
-     - Not built yet. Issue "Primitives III" moves the patch into the capacitor primitive. Until then ``tests/faults/cc_quarter.patch`` still rewrites the record's unit count from 7 to 2.
+     - ``tests/faults/cc_quarter.patch`` halves ``MimCapacitor.unit``, 0.26 of Cc at any count. The op-amp's ``[[fault]]`` entry fails ``spec:phase_margin`` on the extracted layout.
    * - R21
      - The kit's model takes weff = w - 0.056 um and leff = l - 0.0592 um, and Magic extracts a drawn 13.395 um body as 13.555 um. Rz of 9.5 squares at W 1.41 um then simulates at about 19.93 kOhm plus two 68 Ohm heads, 5.6% above squares times 2000 Ohm (29% at W 0.35 um). LVS does not compare resistor bodies, so a wrong length passes unseen.
      - moderate
      - The generator draws the body so that the extracted length equals the record's, and the hand figure uses the kit's weff, leff and head resistance.
-     - Not built yet. Issue "Primitives III" builds the resistor's DC bench against that hand figure and a unit test on the drawn length (``unbuilt:primitive:rz_strip``).
+     - The DC bench of ``lacon_res_rz`` against the hand figure at tt, res low and high, -40 and 125 C, within 0.5% (``doc/resistor.rst``), and ``tests/test_resistor.py`` on the drawn length (13.235 um drawn, 13.395 um extracted).
    * - R22
      - The chosen design keeps 63.1 deg at fs, 125 C, 1.2 V with typical passives and 57.0 deg with res and cap low. About 1 deg lost to extraction leaves about 1 deg above 55 deg at that crossing, which the locked corners do not run.
      - moderate

@@ -4,13 +4,15 @@ import sys
 USAGE = ("usage: lacon check bins [--least-l UM] NETLIST... | lacon check rings GDS | lacon check pelgrom REPORT\n"
          "       lacon build [CELL...] | lacon tables | lacon hand | lacon netlist DESIGN\n"
          "       lacon measure DESIGN --at CORNER,TEMP,VDD[,RES_CAP] | lacon corners DESIGN\n"
-         "       lacon search --budget N --seed S [--random]")
+         "       lacon search --budget N --seed S [--random] | lacon parasitics [NETLIST] | lacon crossings\n"
+         "       lacon check ring-resistance [--cell PATTERN] [--port SIDE] GDS... | lacon area")
 
 # the module that runs each command
 CHECKS = {
     "bins": "lacon.checks.bins",
     "rings": "lacon.checks.rings",
     "pelgrom": "lacon.checks.pelgrom",
+    "ring-resistance": "lacon.checks.ring_resistance",
 }
 COMMANDS = {
     "build": "lacon.blocks.build",
@@ -20,6 +22,9 @@ COMMANDS = {
     "measure": "lacon.sizing.measure",
     "corners": "lacon.sizing.corners",
     "search": "lacon.sizing.search",
+    "parasitics": "lacon.sizing.parasitics",
+    "crossings": "lacon.sizing.crossings",
+    "area": "lacon.blocks.area",
 }
 
 

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ["pair_gate_gap", "ring_deleted", "finger_off_bin", "cc_quarter"]
+PATCHES = ["pair_gate_gap", "ring_deleted", "opamp_ring_deleted", "finger_off_bin", "cc_quarter", "rz_open"]
 
 
 def dry_run(patch, tree):

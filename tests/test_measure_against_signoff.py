@@ -1,8 +1,10 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from lacon.sizing import corners, measure
+from lacon.sizing import design as records
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_ota" / "design.toml"
@@ -29,7 +31,9 @@ def agree(ours, theirs):
 
 @pytest.mark.parametrize("corner, temp, vdd", [("tt", 27, 1.2), ("fs", 125, 1.1)])
 def test_lacon_measure_agrees_with_signoff(corner, temp, vdd, tmp_path):
-    ours = measure.measure(RECORD, corner, temp, vdd, run_dir=tmp_path / "run")
+    # The schematic never holds the record's wiring capacitance, so it is left out here.
+    bare = replace(records.load(RECORD), parasitics=())
+    ours = measure.measure(bare, corner, temp, vdd, run_dir=tmp_path / "run")
     assert agree(ours, signoff_figures(corner, temp, vdd)) == []
 
 

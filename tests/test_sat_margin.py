@@ -81,7 +81,23 @@ def test_dummy_through_nested_ports_is_skipped():
 
 def test_pieces_of_different_nets_are_not_a_dummy(tmp_path):
     folder = copy(tmp_path, "dummy")
+    edit(folder / "cells.spice", "X0 tail__1 vss tail__2", "X0 tail__1 inp outp__2")
+    value, out = margin(folder)
+    assert value == pytest.approx(1e-3 - 37)
+    assert "* 3 transistors, 0 skipped" in out
+
+
+def test_dummy_held_off_between_two_nets_is_skipped(tmp_path):
+    folder = copy(tmp_path, "dummy")
     edit(folder / "cells.spice", "X0 tail__1 vss tail__2", "X0 tail__1 vss outp__2")
+    value, out = margin(folder)
+    assert value == pytest.approx(344)
+    assert "* 3 transistors, 1 skipped" in out
+
+
+def test_device_with_its_gate_off_the_body_is_judged(tmp_path):
+    folder = copy(tmp_path, "dummy")
+    edit(folder / "cells.spice", "X0 tail__1 vss tail__2 vss", "X0 tail__1 vss outp__2 tail")
     value, out = margin(folder)
     assert value == pytest.approx(1e-3 - 37)
     assert "* 3 transistors, 0 skipped" in out
@@ -190,7 +206,7 @@ def test_margin_matches_node_voltages_and_vdsat(tmp_path):
     volts = {net: printed[f"v({net})"] for net in ("vdd", "ib", "out", "xdut.x1", "xdut.out1", "xdut.tail")}
     volts["0"] = 0.0
     fingers = {"xpma1": ("xdut.out1", "xdut.tail", "nfet"), "xpmb1": ("xdut.x1", "xdut.tail", "nfet"),
-               "xpmd1": ("xdut.tail", "0", "nfet"), "xm3_1": ("vdd", "xdut.x1", "pfet"),
+               "xm3_1": ("vdd", "xdut.x1", "pfet"),
                "xm4_1": ("vdd", "xdut.out1", "pfet"), "xm5_1": ("xdut.tail", "0", "nfet"),
                "xm6_1": ("vdd", "out", "pfet"), "xm7_1": ("out", "0", "nfet"), "xm8_1": ("ib", "0", "nfet")}
     hand = {}
@@ -202,4 +218,40 @@ def test_margin_matches_node_voltages_and_vdsat(tmp_path):
     value, out = margin(folder)
     assert value == pytest.approx(hand[least], abs=0.1)
     assert f"least at xdut.{least} " in out
-    assert "* 78 transistors, 0 skipped" in out
+    # the pair's four dummies and the bias mirror's two held off
+    assert "* 82 transistors, 6 skipped" in out
+
+
+# ONE POINT ON THE EXTRACTED NETLIST
+SIGNED_OFF = ROOT / "build" / "signoff" / "miller_ota" / "spec" / "ac" / "tt_cload_2e-12_temp_27_vcm_0.7_vdd_1.2"
+
+
+def test_extracted_margin_matches_node_voltages_and_vdsat(tmp_path):
+    """The least device that the script finds in the sign-off's tt run of the extracted
+    op-amp, against its own node voltages and @m[vdsat] from a second ngspice run."""
+    assert (SIGNED_OFF / "oppoint.txt").is_file(), "run `make` first: no sign-off run of the extracted op-amp"
+    value, out = margin(SIGNED_OFF)
+    device = re.search(r"least at xdut\.(\S+) with", out).group(1)
+
+    line = next(line for line in (SIGNED_OFF / "cells.spice").read_text().splitlines()
+                if line.lower().startswith(f"{device} "))
+    drain, gate, source, body, model = line.split()[1:6]
+    assert "fet" in model
+
+    shutil.copy(SIGNED_OFF / "cells.spice", tmp_path)
+    deck = (SIGNED_OFF / "run.sp").read_text()
+    head = deck[:deck.index(".control")]
+    probe = f"@m.xdut.{device}.m{model}[vdsat]"
+    (tmp_path / "hand.sp").write_text(head + f""".control
+op
+print v(xdut.{drain}) v(xdut.{source}) {probe}
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    printed = {name.lower(): float(number) for name, number in
+               re.findall(r"^(\S+) = ([-+0-9.e]+)$", result.stdout, re.MULTILINE)}
+    vds = printed[f"v(xdut.{drain})".lower()] - printed[f"v(xdut.{source})".lower()]
+    vdsat = printed[probe.lower()]
+    # The model's own drain and source resistances take about 0.15 mV of the terminal voltage.
+    assert value == pytest.approx((abs(vds) - abs(vdsat)) * 1000, abs=0.5)

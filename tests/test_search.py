@@ -168,7 +168,8 @@ def test_offset_and_area_rows_hold_their_targets():
     assert search.judge(None, design, scouted(ratio(0.5)), {}).feasible
     assert "offset" in search.judge(None, design, scouted(ratio(1.5)), {}).missed
 
-    big = replace(design, cc=records.Capacitor(10, 40))
+    # the estimate is the floorplan's box, where 40 units of Cc would also pass the area row
+    big = replace(design, cc=records.Capacitor(10, 20))
     assert 5000 < hand.area_estimate_um2(big) < 10000
     assert "area" in search.judge(None, big, scouted(), {}).missed
 
@@ -340,7 +341,8 @@ def test_bad_budget_is_refused(tmp_path, threads, budget):
 def test_progress_names_simulations_cost_and_area(tmp_path, threads):
     lines = []
     fake_search(tmp_path, threads, Fake(), 16, log=lines)
-    assert lines[0].startswith("8/16 simulations, best cost 0.000, best area 3910 um2")
+    area = hand.area_estimate_um2(start())
+    assert lines[0].startswith(f"8/16 simulations, best cost 0.000, best area {area:.0f} um2")
     assert lines[-1].startswith("stopped after 16 of 16 simulations")
 
 

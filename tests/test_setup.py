@@ -59,7 +59,7 @@ def test_two_commands_on_an_externally_managed_python(tmp_path):
     env = _environment(tmp_path, bin_dir)
 
     # make test first: it must make the environment and build the missing build/
-    tested = subprocess.run(["make", "test", "PYTEST_ARGS=-m 'not setup' tests/test_pair.py"], cwd=clone, env=env,
+    tested = subprocess.run(["make", "test", "PYTEST_ARGS=-m 'not setup' tests/test_bins.py"], cwd=clone, env=env,
                             capture_output=True, text=True, timeout=1200)
     assert tested.returncode == 0, tested.stdout[-3000:] + tested.stderr[-3000:]
     assert " passed" in tested.stdout

@@ -13,7 +13,7 @@ C {iopin.sym} 0 120 0 0 {name=pin_outn lab=outn}
 C {iopin.sym} 0 160 0 0 {name=pin_tail lab=tail}
 C {iopin.sym} 0 200 0 0 {name=pin_vss lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=MD1 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 1 {name=lab1 lab=tail}
+C {lab_pin.sym} 260 -30 0 1 {name=lab1 lab=outp}
 C {lab_pin.sym} 220 0 0 0 {name=lab2 lab=vss}
 C {lab_pin.sym} 260 30 0 1 {name=lab3 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=lab4 lab=vss}
@@ -22,43 +22,53 @@ C {lab_pin.sym} 500 -30 0 1 {name=lab5 lab=outp}
 C {lab_pin.sym} 460 0 0 0 {name=lab6 lab=inp}
 C {lab_pin.sym} 500 30 0 1 {name=lab7 lab=tail}
 C {lab_pin.sym} 500 0 0 1 {name=lab8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=MA2 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=lab9 lab=outp}
-C {lab_pin.sym} 700 0 0 0 {name=lab10 lab=inp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=MB1 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=lab9 lab=outn}
+C {lab_pin.sym} 700 0 0 0 {name=lab10 lab=inn}
 C {lab_pin.sym} 740 30 0 1 {name=lab11 lab=tail}
 C {lab_pin.sym} 740 0 0 1 {name=lab12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=MB1 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=MB2 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=lab13 lab=outn}
 C {lab_pin.sym} 940 0 0 0 {name=lab14 lab=inn}
 C {lab_pin.sym} 980 30 0 1 {name=lab15 lab=tail}
 C {lab_pin.sym} 980 0 0 1 {name=lab16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 160 0 0 {name=MB2 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 260 130 0 1 {name=lab17 lab=outn}
-C {lab_pin.sym} 220 160 0 0 {name=lab18 lab=inn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 160 0 0 {name=MA2 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 130 0 1 {name=lab17 lab=outp}
+C {lab_pin.sym} 220 160 0 0 {name=lab18 lab=inp}
 C {lab_pin.sym} 260 190 0 1 {name=lab19 lab=tail}
 C {lab_pin.sym} 260 160 0 1 {name=lab20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 160 0 0 {name=MB3 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 130 0 1 {name=lab21 lab=outn}
-C {lab_pin.sym} 460 160 0 0 {name=lab22 lab=inn}
-C {lab_pin.sym} 500 190 0 1 {name=lab23 lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 160 0 0 {name=MD2 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 130 0 1 {name=lab21 lab=outp}
+C {lab_pin.sym} 460 160 0 0 {name=lab22 lab=vss}
+C {lab_pin.sym} 500 190 0 1 {name=lab23 lab=vss}
 C {lab_pin.sym} 500 160 0 1 {name=lab24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 160 0 0 {name=MB4 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 160 0 0 {name=MD3 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 130 0 1 {name=lab25 lab=outn}
-C {lab_pin.sym} 700 160 0 0 {name=lab26 lab=inn}
-C {lab_pin.sym} 740 190 0 1 {name=lab27 lab=tail}
+C {lab_pin.sym} 700 160 0 0 {name=lab26 lab=vss}
+C {lab_pin.sym} 740 190 0 1 {name=lab27 lab=vss}
 C {lab_pin.sym} 740 160 0 1 {name=lab28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 160 0 0 {name=MA3 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 130 0 1 {name=lab29 lab=outp}
-C {lab_pin.sym} 940 160 0 0 {name=lab30 lab=inp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 160 0 0 {name=MB3 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 130 0 1 {name=lab29 lab=outn}
+C {lab_pin.sym} 940 160 0 0 {name=lab30 lab=inn}
 C {lab_pin.sym} 980 190 0 1 {name=lab31 lab=tail}
 C {lab_pin.sym} 980 160 0 1 {name=lab32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 320 0 0 {name=MA4 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 320 0 0 {name=MA3 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 290 0 1 {name=lab33 lab=outp}
 C {lab_pin.sym} 220 320 0 0 {name=lab34 lab=inp}
 C {lab_pin.sym} 260 350 0 1 {name=lab35 lab=tail}
 C {lab_pin.sym} 260 320 0 1 {name=lab36 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 320 0 0 {name=MD2 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 290 0 1 {name=lab37 lab=tail}
-C {lab_pin.sym} 460 320 0 0 {name=lab38 lab=vss}
-C {lab_pin.sym} 500 350 0 1 {name=lab39 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 320 0 0 {name=MA4 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 290 0 1 {name=lab37 lab=outp}
+C {lab_pin.sym} 460 320 0 0 {name=lab38 lab=inp}
+C {lab_pin.sym} 500 350 0 1 {name=lab39 lab=tail}
 C {lab_pin.sym} 500 320 0 1 {name=lab40 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 320 0 0 {name=MB4 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 290 0 1 {name=lab41 lab=outn}
+C {lab_pin.sym} 700 320 0 0 {name=lab42 lab=inn}
+C {lab_pin.sym} 740 350 0 1 {name=lab43 lab=tail}
+C {lab_pin.sym} 740 320 0 1 {name=lab44 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 320 0 0 {name=MD4 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 290 0 1 {name=lab45 lab=outn}
+C {lab_pin.sym} 940 320 0 0 {name=lab46 lab=vss}
+C {lab_pin.sym} 980 350 0 1 {name=lab47 lab=vss}
+C {lab_pin.sym} 980 320 0 1 {name=lab48 lab=vss}

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from lacon import arguments
-from lacon.blocks.cells import PRIMITIVE_SYMBOLS, TEST_CELLS
+from lacon.blocks import miller_ota
+from lacon.blocks.cells import DECK_WRITERS, PRIMITIVE_SYMBOLS, TEST_CELLS
 from lacon.draw import xschem
 from lacon.draw.magic import script
 from lacon.kit import paths
@@ -68,8 +69,9 @@ def build_symbols(out):
 
 
 def build_opamp(out, record=None):
-    """The op-amp's xschem views and netlist, and its benches, all from the design record."""
+    """The op-amp's layout, xschem views, netlist and benches, all from the design record."""
     record = record or design.load(RECORD)
+    build_layout(netlist.NAME, miller_ota.layout(record), out)
     build_netlist(netlist.NAME, netlist.circuit(record), out)
     try:
         result = subprocess.run([sys.executable, str(DECK_WRITER), str(RECORD), "--out", str(out / "benches")],
@@ -80,11 +82,23 @@ def build_opamp(out, record=None):
         raise BuildError(f"{DECK_WRITER} failed: {result.stderr.strip()}")
 
 
+def write_decks(names, out):
+    """The benches of the built test cells that are written from the design record."""
+    for writer in dict.fromkeys(DECK_WRITERS[name] for name in names if name in DECK_WRITERS):
+        try:
+            result = subprocess.run([sys.executable, writer, str(RECORD), "--out", str(out / "benches")],
+                                    capture_output=True, text=True, timeout=120)
+        except subprocess.TimeoutExpired:
+            raise BuildError(f"{writer} still running after 120 s") from None
+        if result.returncode != 0:
+            raise BuildError(f"{writer} failed: {result.stderr.strip()}")
+
+
 def ready(names):
     """Check the design record and the tools before any view is touched, and return the
     record, or None when the op-amp is not built."""
     record = design.load(RECORD) if netlist.NAME in names else None
-    if any(name in TEST_CELLS for name in names):
+    if record is not None or any(name in TEST_CELLS for name in names):
         if shutil.which("magic") is None:
             raise BuildError("magic is not on PATH")
         magicrc()
@@ -114,14 +128,15 @@ def main(argv=None):
         for name in names:
             if name == netlist.NAME:
                 build_opamp(out, record)
-                print(f"built {name} (schematic and benches; no layout yet)")
+                print(f"built {name}")
                 continue
             top, schematic = TEST_CELLS[name]()
             build_layout(name, top, out)
             build_netlist(name, schematic, out)
             print(f"built {name}")
+        write_decks(names, out)
         build_symbols(out)
-    except (BuildError, xschem.XschemError, design.DesignError, paths.KitError) as error:
+    except (BuildError, xschem.XschemError, design.DesignError, paths.KitError, miller_ota.FloorplanError) as error:
         print(f"lacon build: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -1,22 +1,26 @@
-"""Differential pair with dummies: interdigitated (ABAB) or common-centroid (ABBA)."""
+"""Differential pair with dummies: interdigitated (ABAB) or common-centroid (ABBA BAAB)."""
 from dataclasses import dataclass
 
 from lacon.draw import rules
 from lacon.draw.circuit import Circuit, Mos
 from lacon.draw.magic import Box, Layout
-from lacon.draw.row import column_m1, draw_row
+from lacon.draw.row import column_m1, draw_row, riser_gap, strap_row, tie_gate
 from lacon.draw.rules import snap
 from lacon.kit import points as kit
+from lacon.primitives.ring import enclose
 
 SIGNALS = ["inp", "inn", "outp", "outn", "tail"]
+GATE = {"A": "inp", "B": "inn"}
+DRAIN = {"A": "outp", "B": "outn"}
+SWAP = {"A": "B", "B": "A"}
 
-# VERTICAL PLAN, from the diffusion edges outward
-STRAP_GAP = 0.7             # diffusion edge to gate strap
-STRAP_HEIGHT = 0.35
-PAD = 0.4                   # metal pads of the gate contacts
-ROW_HEIGHT = 0.4            # metal2 straps
-ROW_PITCH = 0.8
-PAD_SIDE = 1.6              # gate pads left of the row
+# Metal2 buses, outward from the row. Both drains go up to the load, and the tail goes
+# down to its mirror, so that no drain bus runs beside the tail bus.
+TOP_BUSES = ["inp", "outp", "outn"]
+BOTTOM_BUSES = ["inn", "tail"]
+
+EDGE_LENGTH = 0.4           # bus end registered as a port edge
+STUB_HEIGHT = 0.4           # body stubs at the row ends
 
 
 @dataclass
@@ -25,18 +29,18 @@ class DiffPair:
     w: float = 5.0
     l: float = 2.0
     fingers: int = 4                # a side
-    placement: str = "cc"           # "cc" (ABBA) or "ic" (ABAB)
-    gate_gap: float = rules.contacted_gate_gap()
+    placement: str = "cc"           # "cc" (ABBA BAAB) or "ic" (ABAB)
+    gate_gap: float | None = None   # default: the least gap that the metal1 risers allow
 
     def __post_init__(self):
         if not kit.is_binned(self.model, self.w, self.l):
             raise ValueError(f"{self.model} W {self.w} L {self.l} is not a characterised point")
+        if self.placement not in ("cc", "ic"):
+            raise ValueError(f"unknown placement {self.placement}")
         if self.fingers < 2 or self.fingers % 2:
             raise ValueError("fingers a side must be even, because fingers pair up on a shared drain")
         if self.placement == "cc" and self.fingers % 4:
-            raise ValueError("a common-centroid pair needs a multiple of 4 fingers a side")
-        if self.placement not in ("cc", "ic"):
-            raise ValueError(f"unknown placement {self.placement}")
+            raise ValueError("a common-centroid pair needs a multiple of 4 fingers a side (ABBA in each half)")
 
     @property
     def size(self):
@@ -56,136 +60,143 @@ class DiffPair:
     def ports(self):
         return SIGNALS + [self.bulk]
 
+    @property
+    def ring_kind(self):
+        return "p" if self.bulk == "vss" else "n"
+
+    @property
+    def gap(self):
+        """Gate gap of the row: the risers' least gap, or a larger one that was asked for."""
+        least = riser_gap(self.l)
+        if self.gate_gap is None:
+            return least
+        if self.gate_gap < rules.contacted_gate_gap() - 1e-9:
+            raise ValueError(f"gate gap {self.gate_gap} um is below {rules.contacted_gate_gap()} um (licon.11)")
+        if self.gate_gap < least - 1e-9:
+            raise ValueError(f"gate gap {self.gate_gap} um is below {least} um at L {self.l} um "
+                             "(met1.2 between a gate riser and a column riser)")
+        return self.gate_gap
+
     # PLACEMENT
     def sequence(self):
-        """Gate owners, A or B, in two-finger units that share a drain."""
-        units = self.fingers // 2
+        """Owner of every gate along the row: A, B or D for a dummy.
+
+        The common-centroid row is two halves, ABBA repeated and then the same with A and B
+        swapped, so that each side's centroid is the row's centre and the row starts on A and
+        ends on B. Each half ends on a drain, so two dummies on a bulk diffusion part them.
+        """
         if self.placement == "ic":
-            order = ["A", "B"] * units
-        else:
-            order = ["A", "B", "B", "A"] * (units // 2)
-        return [owner for unit in order for owner in (unit, unit)]
+            active = [owner for unit in "AB" * (self.fingers // 2) for owner in (unit, unit)]
+            return ["D", *active, "D"]
+        half = list("ABBA" * (self.fingers // 4))
+        return ["D", *half, "D", "D", *[SWAP[owner] for owner in half], "D"]
 
     def nets(self):
-        """Gate and diffusion nets along the row, dummies included."""
-        drain = {"A": "outp", "B": "outn"}
-        gate = {"A": "inp", "B": "inn"}
+        """Gate nets and diffusion nets along the row, dummies included."""
         owners = self.sequence()
-        gate_nets = [self.bulk] + [gate[o] for o in owners] + [self.bulk]
-        diffusion = [self.bulk, "tail"]
-        for index in range(0, len(owners), 2):
-            diffusion += [drain[owners[index]], "tail"]
-        diffusion.append(self.bulk)
-        return owners, gate_nets, diffusion
+        gate_nets = [GATE.get(owner, self.bulk) for owner in owners]
+        diffusion = [self.bulk] * (len(owners) + 1)
+        start = None
+        for index, owner in enumerate(owners + ["D"]):
+            if owner != "D" and start is None:
+                start = index
+            elif owner == "D" and start is not None:
+                diffusion[start:index + 1] = _run_diffusion(owners[start:index])
+                start = None
+        return gate_nets, diffusion
 
     # SCHEMATIC
     def circuit(self):
-        owners, gate_nets, diffusion = self.nets()
+        """Every finger in row order. A dummy on a shared diffusion is a real device to LVS,
+        so it is listed with its drain on that diffusion."""
+        owners = self.sequence()
+        gate_nets, diffusion = self.nets()
         devices = []
         count = {"A": 0, "B": 0, "D": 0}
-        for index, gate in enumerate(gate_nets):
-            owner = owners[index - 1] if 0 < index <= len(owners) else "D"
+        for index, owner in enumerate(owners):
             count[owner] += 1
-            left, right = diffusion[index], diffusion[index + 1]
+            sides = (diffusion[index], diffusion[index + 1])
             if owner == "D":
-                drain, source = "tail", self.bulk
+                drain = next((net for net in sides if net != self.bulk), self.bulk)
+                source = self.bulk
             else:
-                drain, source = (left, right) if right == "tail" else (right, left)
-            devices.append(Mos(f"M{owner}{count[owner]}", self.model, drain, gate, source,
+                drain = next(net for net in sides if net != "tail")
+                source = "tail"
+            devices.append(Mos(f"M{owner}{count[owner]}", self.model, drain, gate_nets[index], source,
                                self.bulk, self.w, self.l))
         return Circuit(self.name, self.ports, devices)
 
     # LAYOUT
-    def layout(self, gap=None):
-        gap = self.gate_gap if gap is None else gap
-        cell = Layout(self.name)
-        owners, gate_nets, diffusion = self.nets()
+    def layout(self):
+        """The bare row with its buses. Every bus runs the full width, so each port, the
+        tail included, can be reached from both sides."""
+        return self._row(self.name, *self.nets())
+
+    def _row(self, name, gate_nets, diffusion):
+        cell = Layout(name)
         w = self.w
-        columns, gates, length = draw_row(cell, self.model, w, self.l, gate_nets, diffusion, gap)
+        columns, gates, length = draw_row(cell, self.model, w, self.l, gate_nets, diffusion, self.gap)
+        buses = strap_row(cell, self.model, w, columns, gates, TOP_BUSES, BOTTOM_BUSES, 0, length)
+        bottom = min(bus.y0 for bus in buses.values())
 
-        top_strap = Box(-PAD_SIDE, w + STRAP_GAP, length, w + STRAP_GAP + STRAP_HEIGHT)
-        bottom_strap = Box(-PAD_SIDE, -STRAP_GAP - STRAP_HEIGHT, length, -STRAP_GAP)
-        strap_for = {"inp": top_strap, "inn": bottom_strap}
+        # dummy gates tied on li1 to their bulk diffusion
+        for index, gate in enumerate(gates):
+            if gate.net == self.bulk:
+                left, right = columns[index], columns[index + 1]
+                tie_gate(cell, self.model, w, gate, left if left.net == self.bulk else right)
 
-        # gates to their straps, dummies down to a poly contact
-        endcap = rules.POLY_8_ENDCAP
-        tie_y1 = -rules.poly_contact_diff_gap(self.model)
-        tie_y0 = tie_y1 - rules.LICON_1_SIZE
-        for gate in gates:
-            if gate.net == "inp":
-                cell.paint("poly", Box(gate.x0, w, gate.x1, top_strap.y0))
-                cell.paint("poly", Box(gate.x0, -endcap, gate.x1, 0))
-            elif gate.net == "inn":
-                cell.paint("poly", Box(gate.x0, w, gate.x1, w + endcap))
-                cell.paint("poly", Box(gate.x0, bottom_strap.y1, gate.x1, 0))
-            else:
-                cell.paint("poly", Box(gate.x0, w, gate.x1, w + endcap))
-                cell.paint("poly", Box(gate.x0, snap(tie_y0 - rules.LICON_8A_POLY_ENCLOSURE_ONE_DIR), gate.x1, 0))
-                mid = snap((gate.x0 + gate.x1) / 2)
-                contact = Box(snap(mid - rules.LICON_1_SIZE / 2), snap(tie_y0),
-                              snap(mid + rules.LICON_1_SIZE / 2), snap(tie_y1))
-                cell.paint("pc", contact)
-                outer = columns[0] if gate is gates[0] else columns[-1]
-                reach = rules.LI_5_LICON_ENCLOSURE_ONE_DIR
-                cell.paint("locali", Box(snap(min(outer.contact.x0, contact.x0 - reach)), contact.y0,
-                                         snap(max(outer.contact.x1, contact.x1 + reach)), contact.y1))
-                cell.paint("locali", Box(outer.contact.x0, contact.y0, outer.contact.x1, outer.contact.y0))
+        # body at both row ends, and a bulk column inside the row down to the bottom edge
+        half = rules.MAGIC_VIA1_SIZE / 2
+        for column, x_edge in ((columns[0], 0), (columns[-1], length)):
+            if column.net != self.bulk:
+                continue
+            stub = Box(snap(min(x_edge, column.x - half)), snap(w / 2 - STUB_HEIGHT / 2),
+                       snap(max(x_edge, column.x + half)), snap(w / 2 + STUB_HEIGHT / 2))
+            cell.paint("metal1", stub)
+            cell.edge(self.bulk, "metal1", stub)
+        for column in columns[1:-1]:
+            if column.net == self.bulk:
+                drop = cell.paint("metal1", column_m1(column, bottom, column.contact.y0))
+                cell.edge(self.bulk, "metal1", Box(drop.x0, drop.y0, drop.x1, snap(drop.y0 + EDGE_LENGTH)))
 
-        # straps span the gates they join
-        for net, strap in strap_for.items():
-            xs = [g for g in gates if g.net == net]
-            cell.paint("poly", Box(strap.x0, strap.y0, xs[-1].x1, strap.y1))
-
-        # gate contacts left of the row
-        for net, strap in strap_for.items():
-            yc = snap((strap.y0 + strap.y1) / 2)
-            half = rules.LICON_1_SIZE / 2
-            x0 = strap.x0 + rules.LICON_8A_POLY_ENCLOSURE_ONE_DIR + 0.02
-            pc = Box(snap(x0), snap(yc - half), snap(x0 + rules.LICON_1_SIZE), snap(yc + half))
-            cell.paint("pc", pc)
-            mcon_x0 = snap(pc.x1 + 0.4)
-            mcon = Box(mcon_x0, pc.y0, snap(mcon_x0 + rules.CT_1_SIZE), pc.y1)
-            cell.paint("locali", Box(snap(pc.x0 - rules.LI_5_LICON_ENCLOSURE_ONE_DIR), pc.y0,
-                                     snap(mcon.x1 + rules.LI_5_LICON_ENCLOSURE_ONE_DIR), pc.y1))
-            cell.paint("viali", mcon)
-            mx = snap((mcon.x0 + mcon.x1) / 2)
-            pad = Box(snap(mx - PAD / 2), snap(yc - PAD / 2), snap(mx + PAD / 2), snap(yc + PAD / 2))
-            cell.paint("metal1", pad)
-            cell.paint("via1", _centred(pad, rules.MAGIC_VIA1_SIZE))
-            cell.paint("metal2", pad)
-            cell.ports[net] = ("metal2", pad)
-
-        # drains and tail on metal2 rows
-        y_top = top_strap.y1 + 0.6
-        y_bottom = bottom_strap.y0 - 0.6
-        rows = {"outp": (y_top, +1), "tail": (snap(y_top + ROW_PITCH), +1), "outn": (y_bottom, -1)}
-        for net, (edge, direction) in rows.items():
-            members = [c for c in columns if c.net == net]
-            if direction > 0:
-                row = Box(members[0].x - 0.3, edge, members[-1].x + 0.3, edge + ROW_HEIGHT)
-            else:
-                row = Box(members[0].x - 0.3, edge - ROW_HEIGHT, members[-1].x + 0.3, edge)
-            row = Box(*(snap(v) for v in (row.x0, row.y0, row.x1, row.y1)))
-            cell.paint("metal2", row)
-            for column in members:
-                if direction > 0:
-                    m1 = column_m1(column, column.contact.y1, row.y1)
-                else:
-                    m1 = column_m1(column, row.y0, column.contact.y0)
-                cell.paint("metal1", m1)
-                via = _centred(Box(m1.x0, row.y0, m1.x1, row.y1), rules.MAGIC_VIA1_SIZE)
-                cell.paint("via1", via)
-            cell.ports[net] = ("metal2", row)
-
-        # bulk stubs at both ends, reached at mid height
-        yc = snap(w / 2)
-        for column, x_edge in ((columns[0], -PAD_SIDE), (columns[-1], length + 0.4)):
-            stub = Box(min(x_edge, column.x), yc - 0.2, max(x_edge, column.x), yc + 0.2)
-            cell.paint("metal1", Box(*(snap(v) for v in (stub.x0, stub.y0, stub.x1, stub.y1))))
-        cell.ports[self.bulk] = ("metal1", Box(-PAD_SIDE, snap(yc - 0.2), snap(-PAD_SIDE + 0.4), snap(yc + 0.2)))
+        for net, bus in buses.items():
+            cell.edge(net, "metal2", Box(bus.x0, bus.y0, snap(bus.x0 + EDGE_LENGTH), bus.y1))
+            cell.edge(net, "metal2", Box(snap(bus.x1 - EDGE_LENGTH), bus.y0, bus.x1, bus.y1))
         return cell
 
+    def ringed(self):
+        """The pair in its own guard ring, every port carried out to the ring's outer edge.
+        This is the cell that a block places. Neither it nor its ring may be named like the
+        bare pair, because `lacon check rings` takes every lacon_diffpair* cell for one."""
+        return enclose(f"lacon_pair_{self.placement}_{self.size}", self.layout(), kind=self.ring_kind,
+                       ring_name=f"lacon_ring_{self.placement}_{self.size}")
 
-def _centred(box, size):
-    cx, cy = (box.x0 + box.x1) / 2, (box.y0 + box.y1) / 2
-    return Box(snap(cx - size / 2), snap(cy - size / 2), snap(cx + size / 2), snap(cy + size / 2))
+    def plain(self):
+        """The same fingers in one row, all of A and then all of B, with no dummies, in the
+        same ring: the reference for the area report. The body is tied by the ring alone."""
+        gate_nets = [GATE[side] for side in "AB" for _ in range(self.fingers)]
+        diffusion = ["tail"]
+        for side in "AB":
+            diffusion += [DRAIN[side], "tail"] * (self.fingers // 2)
+        row = self._row(f"lacon_diffpair_plain_{self.size}", gate_nets, diffusion)
+        return enclose(f"lacon_pair_plain_{self.size}", row, kind=self.ring_kind,
+                       ring_name=f"lacon_ring_plain_{self.size}")
+
+
+def _run_diffusion(owners):
+    """Diffusion nets around a run of active fingers that share every diffusion. Tail and
+    drain alternate, and a drain may only sit between fingers of one side, so the run
+    starts on the tail where it can and on a drain otherwise."""
+    for first_drain in (False, True):
+        nets = []
+        for index in range(len(owners) + 1):
+            if (index % 2 == 0) != first_drain:
+                nets.append("tail")
+                continue
+            sides = {owners[i] for i in (index - 1, index) if 0 <= i < len(owners)}
+            if len(sides) != 1:
+                break
+            nets.append(DRAIN[sides.pop()])
+        else:
+            return nets
+    raise ValueError(f"fingers {''.join(owners)} can't share their diffusion")

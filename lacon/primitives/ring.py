@@ -62,11 +62,11 @@ class GuardRing:
 
 
 # ENCLOSED GROUP
-def enclose(name, inner, kind="p", clearance=CLEARANCE):
+def enclose(name, inner, kind="p", clearance=CLEARANCE, ring_name=None):
     """`inner` placed in a ring of its own. The ring's net is joined to every edge of
     `inner` on that net, and every other edge is carried across the ring on its layer to the
     outer boundary, so that a block reaches each port without entering the ring."""
-    ring = GuardRing(f"{name}_ring", inner.bbox(), kind=kind, clearance=clearance)
+    ring = GuardRing(ring_name or f"{name}_ring", inner.bbox(), kind=kind, clearance=clearance)
     cell = Layout(name)
     cell.place(inner, "xinner")
     ring_cell = ring.layout()
@@ -75,7 +75,7 @@ def enclose(name, inner, kind="p", clearance=CLEARANCE):
     overlap = 0.1                       # into the ring's metal1
     for net, pieces in inner.edges.items():
         for layer, box in pieces:
-            sides = _sides_touched(box, inside)
+            sides = sides_touched(box, inside)
             if not sides:
                 raise ValueError(f"{inner.name}: edge {net} at {box} is not on the cell's boundary")
             for side in sides:
@@ -95,7 +95,7 @@ def enclose(name, inner, kind="p", clearance=CLEARANCE):
     return cell
 
 
-def _sides_touched(box, bound, tolerance=1e-6):
+def sides_touched(box, bound, tolerance=1e-6):
     sides = []
     if box.x0 <= bound.x0 + tolerance:
         sides.append("left")
@@ -105,6 +105,9 @@ def _sides_touched(box, bound, tolerance=1e-6):
         sides.append("bottom")
     if box.y1 >= bound.y1 - tolerance:
         sides.append("top")
+    # A bus that ends on a side and also bounds the cell above or below leaves by its ends.
+    if {"left", "right"} & set(sides):
+        sides = [side for side in sides if side in ("left", "right")]
     return sides
 
 

@@ -14,6 +14,10 @@ MIM_DENSITY_FF_UM2 = 2.0        # nominal, the kit's sw_cap_mim_ca
 MIM_GROWTH_UM = 0.15            # the kit's sw_cap_mim_dw, added to W and L
 XHIGH_SHEET_OHM = 2000.0        # nominal, the kit's sw_sky130_fd_pr__res_xhigh_po_rs
 
+# signal nets whose wiring capacitance the record may carry; mid joins Rz and Cc
+PARASITIC_NETS = ("out1", "x1", "tail", "out", "mid", "ib")
+PARASITICS_HEADER = "# wiring capacitance to ground in fF, from the extracted layout by `python3 -m lacon parasitics`"
+
 
 class DesignError(ValueError):
     pass
@@ -77,6 +81,7 @@ class Design:
     sink: Group
     cc: Capacitor
     rz: Resistor
+    parasitics: tuple = ()      # (net, fF) in PARASITIC_NETS order
     note: str = field(default="", compare=False)
 
     def groups(self):
@@ -100,6 +105,9 @@ class Design:
         lines += ["", "[cc]", f"unit_um = {self.cc.unit_um:g}", f"units = {self.cc.units}"]
         lines += ["", "[rz]", f"w_um = {self.rz.w_um:g}", f"squares = {self.rz.squares:g}",
                   f"segments = {self.rz.segments}"]
+        if self.parasitics:
+            lines += ["", PARASITICS_HEADER, "[parasitics]"]
+            lines += [f"{net} = {value:g}" for net, value in self.parasitics]
         return "\n".join(lines) + "\n"
 
     def save(self, path):
@@ -126,6 +134,19 @@ def _table(data, name, kind):
         if key != "model" and (isinstance(value, bool) or not isinstance(value, (int, float))):
             raise DesignError(f"[{name}] {key} is not a number")
     return kind(**table)
+
+
+def _parasitics(data):
+    table = data.get("parasitics", {})
+    if not isinstance(table, dict):
+        raise DesignError("[parasitics] must be a table")
+    unknown = set(table) - set(PARASITIC_NETS)
+    if unknown:
+        raise DesignError(f"[parasitics] has unknown nets {sorted(unknown)}")
+    for net, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value >= 0):
+            raise DesignError(f"[parasitics] {net} must be a capacitance of at least 0 fF")
+    return tuple((net, float(table[net])) for net in PARASITIC_NETS if net in table)
 
 
 def check(design):
@@ -165,7 +186,7 @@ def load(path):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
-    unknown = set(data) - set(GROUPS) - {"ib_ua", "cc", "rz"}
+    unknown = set(data) - set(GROUPS) - {"ib_ua", "cc", "rz", "parasitics"}
     if unknown:
         raise DesignError(f"{path}: unknown keys {sorted(unknown)}")
     if "ib_ua" not in data or isinstance(data["ib_ua"], bool) or not isinstance(data["ib_ua"], (int, float)):
@@ -173,7 +194,8 @@ def load(path):
     first = text.splitlines()[0].lstrip("# ").strip() if text.strip() else ""
     design = Design(ib_ua=float(data["ib_ua"]),
                     **{name: _table(data, name, Group) for name in GROUPS},
-                    cc=_table(data, "cc", Capacitor), rz=_table(data, "rz", Resistor), note=first)
+                    cc=_table(data, "cc", Capacitor), rz=_table(data, "rz", Resistor),
+                    parasitics=_parasitics(data), note=first)
     problems = check(design)
     if problems:
         raise DesignError(f"{path}: " + "; ".join(problems))

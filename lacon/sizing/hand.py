@@ -8,8 +8,11 @@ from itertools import product
 from pathlib import Path
 
 from lacon import arguments
+from lacon.draw.row import riser_gap
 from lacon.kit import points as kit
 from lacon.kit.paths import KitError
+from lacon.primitives.capacitor import MimCapacitor
+from lacon.primitives.resistor import ResistorStrip
 from lacon.sizing import tables
 from lacon.sizing.design import Capacitor, Design, DesignError, Group, Resistor
 
@@ -309,9 +312,42 @@ def violations(design, estimates, given_way=(), floor=None):
     return out
 
 
+# AREA ESTIMATE
+# The floorplan stacks three ringed bands (bias, pair, PMOS) and puts Rz and Cc to their right.
+# A band is its gates at their pitch plus ends and ring across, and its finger width plus buses
+# and ring up. The constants are measured on the drawn cells.
+ROW_ENDS = 2.3                  # end diffusion, clearance and ring, both sides
+PMOS_ROW_ENDS = 5.0             # two rows in one ring, with the gap between them
+BAND_OVER_W = {"pair": 5.48, "pmos": 4.85, "bias": 4.92}
+PAIR_DUMMIES = {"cc": 4, "ic": 2}
+BIAS_DUMMIES = 3                # two at the ends and, on average, one at the centre
+SIDES_UM = 9.0                  # tracks at both sides, and the gaps to Rz and Cc
+BAND_GAPS_UM = 3.0
+
+
+def _pitch(group):
+    return group.l + riser_gap(group.l)
+
+
 def area_estimate_um2(design):
-    """Gate area over the measured fill of the drawn pair cells (about 20%), plus the MIM array."""
-    return design.gate_area / 0.2 + design.cc.area * 1.3
+    """The op-amp's bounding box as the floorplan draws it, from its bands' sizes and the
+    passives beside them."""
+    pair, load, cs, bias = design.pair, design.load, design.cs, design.bias
+    placement = "cc" if pair.fingers % 4 == 0 else "ic"
+    bands = [
+        ((2 * pair.fingers + PAIR_DUMMIES[placement]) * _pitch(pair) + ROW_ENDS, pair.w + BAND_OVER_W["pair"]),
+        ((2 * load.fingers + 2) * _pitch(load) + (cs.fingers + 2) * _pitch(cs) + PMOS_ROW_ENDS,
+         max(load.w, cs.w) + BAND_OVER_W["pmos"]),
+        ((bias.fingers + design.tail.fingers + design.sink.fingers + BIAS_DUMMIES) * _pitch(bias) + ROW_ENDS,
+         bias.w + BAND_OVER_W["bias"]),
+    ]
+    cc = MimCapacitor(design.cc.unit_um, design.cc.units).boundary()
+    rz = ResistorStrip(design.rz.w_um, design.rz.squares, design.rz.segments).layout().bbox()
+    width = max(band[0] for band in bands) + rz.width + cc.width + SIDES_UM
+
+    # A Cc taller than the bands is refused by the floorplan today, so this height is a floor.
+    height = max(sum(band[1] for band in bands) + BAND_GAPS_UM, cc.height)
+    return width * height
 
 
 # SEARCH OF THE HAND MODEL

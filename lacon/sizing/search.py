@@ -109,6 +109,7 @@ class Space:
                        for model in (NFET, PFET)}
         self.known = {model: set(points) for model, points in self.points.items()}
         self.admitted = set()
+        self.drawable = {}              # finger counts of every group -> the primitives draw them
 
     def values(self, vector, name):
         if name == "ib_ua":
@@ -155,7 +156,7 @@ class Space:
         if cs > CS_FINGERS_MAX:
             return None
         mirror = (vector.mirror_w, vector.mirror_l)
-        return records.Design(
+        candidate = records.Design(
             ib_ua=vector.ib_ua,
             pair=records.Group(NFET, vector.pair_w, vector.pair_l, vector.pair_fingers),
             load=records.Group(PFET, vector.load_w, vector.load_l, vector.load_fingers),
@@ -165,6 +166,16 @@ class Space:
             sink=records.Group(NFET, *mirror, vector.sink_fingers),
             cc=records.Capacitor(CC_UNIT_UM, vector.cc_units),
             rz=records.Resistor(RZ_WIDTH_UM, vector.rz_halves / 2, 1))
+
+        # the primitives must be able to draw it, for example every mirror within half a pitch
+        counts = tuple(getattr(candidate, group).fingers for group in records.GROUPS)
+        if counts not in self.drawable:
+            try:
+                netlist.devices(candidate)
+                self.drawable[counts] = True
+            except records.DesignError:
+                self.drawable[counts] = False
+        return candidate if self.drawable[counts] else None
 
     def admit(self, design):
         """Raise unless the record passes the design check. Every simulated candidate comes here."""

@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2
+* written by lacon.xschem
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist lacon_res_segments"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -20 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=a dir=inout}
+T {a} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=b dir=inout}
+T {b} -75 14 0 0 0.2 0.2 {}
+L 4 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vss dir=inout}
+T {vss} 75 -6 0 1 0.2 0.2 {}
+T {@name} -80 -45 0 0 0.25 0.25 {}
+T {@symname} -80 45 0 0 0.25 0.25 {}
