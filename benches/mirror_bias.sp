@@ -5,7 +5,7 @@ xdut ib tail out 0 lacon_mirror_bias
 * reference current, and each output held at its voltage in the op-amp at tt
 vsupply vdd 0 {vdd}
 iref vdd ib 1u
-vhold_tail tail 0 0.2072
+vhold_tail tail 0 0.2073
 vhold_out out 0 0.7000
 
 .control

@@ -4,13 +4,13 @@ xdut x1 out1 vdd lacon_mirror_load
 
 * reference current, and each output held at its voltage in the op-amp at tt
 vsupply vdd 0 {vdd}
-iref x1 0 0.933132u
-vhold_out1 vdd out1 0.5338
+iref x1 0 0.933084u
+vhold_out1 vdd out1 0.5190
 
 .control
 op
 let diode_v = v(vdd) - v(x1)
-let out1_ratio = -i(vhold_out1) / 0.933132u
+let out1_ratio = -i(vhold_out1) / 0.933084u
 let out1_error_pct = 100 * (out1_ratio / 1 - 1)
 print diode_v out1_ratio out1_error_pct
 .endc

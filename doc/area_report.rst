@@ -22,18 +22,18 @@ Primitives
      - Area (um2)
      - Plain / drawn
    * - Load mirror
-     - M3 : M4, 3 : 3 fingers, pfet_01v8_lvt W 5 L 4
-     - 36.95 x 9.83
-     - 363.2
-     - 28.39 x 9.83
-     - 279.1
+     - M3 : M4, 3 : 3 fingers, pfet_01v8_lvt W 7 L 4
+     - 36.95 x 11.83
+     - 437.1
+     - 28.39 x 11.83
+     - 335.9
      - 0.77
    * - M6
-     - 8 fingers, pfet_01v8_lvt W 5 L 1.5
-     - 21.51 x 9.83
-     - 211.4
-     - 17.95 x 9.83
-     - 176.4
+     - 8 fingers, pfet_01v8_lvt W 7 L 1.5
+     - 21.51 x 11.83
+     - 254.5
+     - 17.95 x 11.83
+     - 212.3
      - 0.83
    * - Input pair
      - M1, M2, 4 fingers a side, nfet_01v8_lvt W 3 L 4
@@ -57,16 +57,14 @@ Primitives
      - 24.8
      - 1.00
    * - Cc
-     - 7 MIM units of 10 um
+     - 8 MIM units of 10 um
      - 45.20 x 23.52
      - 1063.1
-     - 77.72 x 12.68
-     - 985.5
-     - 0.93
+     - 88.56 x 12.68
+     - 1122.9
+     - 1.06
 
-Cc is drawn as 2 rows of 4 units, which leaves 1 place empty. Its plain row has none.
-
-The load mirror and M6 share one n-well and one n+ ring in the op-amp. The table gives each of them ringed alone. Placed together they measure 57.24 x 9.85 um (563.8 um2), which is 10.8 um2 less than the two ringed apart, because the rows sit 1.2 um apart inside one ring. The sums below count the group once, as placed.
+The load mirror and M6 share one n-well and one n+ ring in the op-amp. The table gives each of them ringed alone. Placed together they measure 57.24 x 11.85 um (678.3 um2), which is 13.3 um2 less than the two ringed apart, because the rows sit 1.2 um apart inside one ring. The sums below count the group once, as placed.
 
 Op-amp
 ------
@@ -79,19 +77,19 @@ Op-amp
      - Area (um2)
      - Of the op-amp
    * - Op-amp, drawn bounding box
-     - 3075.2
+     - 3321.2
      - 100%
    * - Primitives as placed
-     - 2295.9
-     - 75%
+     - 2410.4
+     - 73%
    * - Plain rows
-     - 1924.4
-     - 63%
+     - 2154.5
+     - 65%
    * - Area row (max)
      - 10000
-     - 325%
+     - 301%
 
-The op-amp takes 31% of the area row. Its primitives fill 75% of its box, and the rest is the metal3 tracks at both sides, the gaps between the three bands, the bands' unequal widths and the space beside Rz and under Cc. Plain rows, with the load mirror and M6 in a ring each, would save 372 um2 of primitive area (16%), before the floorplan takes its share.
+The op-amp takes 33% of the area row. Its primitives fill 73% of its box, and the rest is the metal3 tracks at both sides, the gaps between the three bands, the bands' unequal widths and the space beside Rz and under Cc. Plain rows, with the load mirror and M6 in a ring each, would save 256 um2 of primitive area (11%), before the floorplan takes its share.
 
 Sign-off
 --------
@@ -109,22 +107,22 @@ The sign-off's ``CELL.area_um2`` is the bounding box of the cell's GDS, which al
      - Bound
      - Within
    * - ``miller_ota`` (op-amp)
-     - 3075.16
-     - 3089.27
+     - 3321.18
+     - 3335.28
      - +14.11
-     - 56.20
+     - 57.07
      - yes
    * - ``lacon_mirror_load`` (Load mirror)
-     - 363.22
-     - 363.22
+     - 437.12
+     - 437.12
      - +0.00
-     - 11.76
+     - 12.26
      - yes
    * - ``lacon_array_m6`` (M6)
-     - 211.44
-     - 211.44
+     - 254.46
+     - 254.46
      - +0.00
-     - 7.90
+     - 8.40
      - yes
    * - ``lacon_mirror_bias`` (Bias mirror)
      - 189.14
@@ -142,9 +140,9 @@ The sign-off's ``CELL.area_um2`` is the bounding box of the cell's GDS, which al
 Area estimate
 -------------
 
-The hand pass and the search rank their candidates by ``hand.area_estimate_um2``, which gives 3070 um2 for this record, 0.2% under the drawn box. The estimate builds the floorplan's box from the record: each band's width from its gate count and pitch, its height from the finger width, and Rz and Cc beside the bands.
+The hand pass and the search rank their candidates by ``hand.area_estimate_um2``, which gives 3295 um2 for this record, 0.8% under the drawn box. The estimate builds the floorplan's box from the record: each band's width from its gate count and pitch, its height from the finger width, and Rz and Cc beside the bands.
 
-``designs/miller_ota/hand.toml`` and ``doc/search_record.rst`` were written with the earlier estimate (gate area over a fill of 0.2, plus 1.3 times the MIM area), which gave 2390 um2 for this record, 22.3% under the drawn box. Neither was run again with the new estimate.
+``designs/miller_ota/hand.toml`` and ``doc/search_record.rst`` were written with the earlier estimate (gate area over a fill of 0.2, plus 1.3 times the MIM area), which gave 2390 um2 for this record, 28.0% under the drawn box. Neither was run again with the new estimate.
 
 Pictures
 --------
@@ -154,12 +152,12 @@ Each picture shows the primitive as drawn (top or left) and its plain row (below
 .. figure:: area_load.png
    :alt: Load mirror, drawn and plain
 
-   Load mirror: 36.95 x 9.83 um drawn, 28.39 x 9.83 um plain.
+   Load mirror: 36.95 x 11.83 um drawn, 28.39 x 11.83 um plain.
 
 .. figure:: area_m6.png
    :alt: M6, drawn and plain
 
-   M6: 21.51 x 9.83 um drawn, 17.95 x 9.83 um plain.
+   M6: 21.51 x 11.83 um drawn, 17.95 x 11.83 um plain.
 
 .. figure:: area_pair.png
    :alt: Input pair, drawn and plain
@@ -179,4 +177,4 @@ Each picture shows the primitive as drawn (top or left) and its plain row (below
 .. figure:: area_cc.png
    :alt: Cc, drawn and plain
 
-   Cc: 45.20 x 23.52 um drawn, 77.72 x 12.68 um plain.
+   Cc: 45.20 x 23.52 um drawn, 88.56 x 12.68 um plain.

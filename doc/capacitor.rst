@@ -12,10 +12,11 @@ with three fields:
   from the kit's Magic device generator),
 - ``units``, the count,
 - ``columns``, the grid's width. With 0 the grid takes ``isqrt(units)`` rows, and
-  the last row holds what is left over, so 7 units stand in rows of 4 and 3.
+  the last row holds what is left over, so 7 units stand in rows of 4 and 3
+  and 8 units in two rows of 4.
 
 A cell is named after its unit, count and columns, for example
-``lacon_mim_u10_n7_c4``. ``plain()`` draws the same units in one row on one
+``lacon_mim_u10_n8_c4``. ``plain()`` draws the same units in one row on one
 plate for the area report.
 
 The schematic holds one kit device a unit, top plate first as the kit's ``c0``.
@@ -25,7 +26,7 @@ strong source and 2 pF of load already, and the top plate goes to ``mid``
 between Rz and Cc. The plate's capacitance to the substrate then stays off the
 high-impedance node. Both the direct netlist (``lacon/sizing/netlist.py``) and
 the xschem schematic take the units from ``MimCapacitor.circuit()`` as
-``CC1`` to ``CC7``.
+``CC1`` to ``CC8``.
 
 Ports
 -----
@@ -42,7 +43,7 @@ Layout
 
 .. image:: lacon_cap_cc.png
 
-``lacon_cap_cc`` is the record's Cc: 7 units of 10 um in 2 rows of 4 and 3,
+``lacon_cap_cc`` is the record's Cc: 8 units of 10 um in 2 rows of 4,
 45.20 x 23.52 um (1063 um2) with the keep-out. The picture is drawn by
 ``klayout -zz -r doc/draw_cells.py`` from ``build/gds/lacon_cap_cc.gds``.
 
@@ -63,8 +64,8 @@ Each unit has one ``mimcc`` strip 0.99 um high across it at half height, under a
 spine at the left edge, which is the ``top`` port. Metal4 is kept to these
 straps because Magic counts metal4 over metal3 as wiring capacitance between the
 plates, even inside a unit where the top plate shields it. Over the full unit
-area that came to 68.3 fF (4.7% of Cc) in a first drawing with metal4 over every
-contact, and with the straps it is 17.0 fF.
+area that came to 68.3 fF (4.7% of Cc) in a first drawing of 7 units with
+metal4 over every contact. With the straps the 8 units carry 19.3 fF.
 
 Keep-out
 --------
@@ -98,27 +99,27 @@ so the kit's fringe value is ca dw / 2 per um of perimeter. ``unit_ff()`` and
 ``hand_ff()`` read ca and dw from the kit and compute this.
 
 =======  ===============  =======  ================  ============  ===========
-Corner   ca (fF/um2)      dw (um)  fringe (fF/um)    one unit      7 units
+Corner   ca (fF/um2)      dw (um)  fringe (fF/um)    one unit      8 units
 =======  ===============  =======  ================  ============  ===========
-nominal  2.00             0.150    0.150             206.05 fF     1442.3 fF
-low      1.78             0.055    0.049             179.96 fF     1259.7 fF
-high     2.23             0.245    0.273             234.06 fF     1638.4 fF
+nominal  2.00             0.150    0.150             206.05 fF     1648.4 fF
+low      1.78             0.055    0.049             179.96 fF     1439.7 fF
+high     2.23             0.245    0.273             234.06 fF     1872.5 fF
 =======  ===============  =======  ================  ============  ===========
 
 The straps add what Magic extracts for metal4 over metal3 (84.03 aF/um2 and
-70.52 aF/um a metal4 edge, from the kit's Magic tech file). The row straps cross
-42.585 um and 31.745 um of plate, 1 um wide, which gives 16.7 fF
+70.52 aF/um a metal4 edge, from the kit's Magic tech file). Each of the two
+row straps crosses 42.585 um of plate, 1 um wide, which gives 19.2 fF
 (``wiring_ff()``). This does not depend on the corner, because extraction has
 none.
 
 Each row's limits run from 0.99 of the units alone up to 1.01 of the units and
-the straps, rounded outward to 1 fF. A unit drawn 0.5 um small (-10%), a unit
-missing (-14%) or a factor of 2 falls outside.
+the straps, rounded outward to whole fF. A unit drawn 0.5 um small (-10%), a
+unit missing (-12.5%) or a factor of 2 falls outside.
 
 The capacitance of each plate to the substrate is not part of Cc. By hand the
 plate (42.8 x 21.12 um) has 11.2 fF of area and 5.2 fF of fringe to the
 substrate (12.37 aF/um2 and 40.99 aF/um), 16.4 fF in all. The extracted netlist
-has 16.5 fF on ``bottom`` and 3.5 fF on ``top``, the latter from the spine and
+has 16.5 fF on ``bottom`` and 3.9 fF on ``top``, the latter from the spine and
 the straps.
 
 Bench
@@ -138,20 +139,18 @@ Results
 =======================  ================  =============  =========  ===============
 Corner                   Hand, units only  Hand + straps  Extracted  Row limits (fF)
 =======================  ================  =============  =========  ===============
-tt, ss_hot_low, ff_cold  1442.3 fF         1459.0 fF      1459.3 fF  1427 to 1474
-passives_low             1259.7 fF         1276.5 fF      1276.7 fF  1247 to 1290
-passives_high            1638.4 fF         1655.2 fF      1655.4 fF  1622 to 1672
+tt, ss_hot_low, ff_cold  1648.4 fF         1667.5 fF      1667.6 fF  1631 to 1685
+passives_low             1439.7 fF         1458.9 fF      1459.0 fF  1425 to 1474
+passives_high            1872.5 fF         1891.7 fF      1891.7 fF  1853 to 1911
 =======================  ================  =============  =========  ===============
 
 The MIM model has no process or temperature term, so ``cap_nom`` is measured at
 the three process corners of the primitives and the low and high rows only at
 the two passive corners (tt, 1.2 V, 27 C with res and cap low or high). The
-extracted figures come from ``signoff sim signoff/primitives.toml cap_cc
---corner CORNER`` on 2026-12-25. On the same day, ``signoff run`` on a
-configuration that held only the capacitor's sections of
-``signoff/primitives.toml`` passed DRC (KLayout deck and Magic's full rules),
-LVS (7 devices and 2 ports), extraction and the three rows for both capacitor
-cells.
+extracted figures come from ``signoff run signoff/primitives.toml``, run by
+``make`` on 2026-12-25, which also passed DRC (KLayout deck and Magic's full
+rules), LVS (8 devices and 2 ports), extraction and the three rows for both
+capacitor cells.
 
 The second test cell, ``lacon_cap_small`` (3 units of 2 um, the kit's least side,
 in rows of 2 and 1), checks the drawing at the smallest unit and a part-filled
@@ -164,9 +163,9 @@ Planted fault
 
 ``tests/faults/cc_quarter.patch`` halves the unit side in
 ``MimCapacitor.unit``, which is a quarter of the plate area at any unit count.
-With the fringe the op-amp's Cc falls to 371 fF, 0.26 of 1442 fF. The op-amp's
+With the fringe the op-amp's Cc falls to 424 fF, 0.26 of 1648 fF. The op-amp's
 ``[[fault]]`` entry in ``signoff/miller_ota.toml`` must then fail
-``spec:phase_margin``. Run with ``signoff run --only faults`` on a copy of that
-configuration that held only this fault, on 2026-12-25, it was caught at every
-one of the 30 conditions, with phase margins from 18.2 to 25.4 deg against the
-55 deg row (worst at ff, 125 C, 1.2 V).
+``spec:phase_margin``. In ``signoff run signoff/miller_ota.toml``, run by
+``make`` on 2026-12-25, it was caught at every one of the 30 conditions, with
+phase margins from 22.99 to 29.36 deg against the 55 deg row (worst at ff,
+125 C, 1.2 V).

@@ -12,7 +12,7 @@ where the passive corners cross the transistor corners, temperature and supply:
 That is 62 runs beside the 30 of the sign-off. They are configured in
 ``doc/crossings.toml``, which ``make`` does not run, and ``python3 -m lacon crossings`` runs
 them (four at a time, one core and fixed seeds each) and writes this note. Every run
-simulated the same extraction (netlist hash ``a921ac83c3eaa921``).
+simulated the same extraction (netlist hash ``4379c09801308d02``).
 
 Worst of each row
 -----------------
@@ -20,11 +20,11 @@ Worst of each row
 ===========================  ===============  =========  ==================================  ======
 Row                          Limit            Worst      Where                               Status
 ===========================  ===============  =========  ==================================  ======
-DC gain                      at least 60 dB   61.12 dB   fs, 125 C, 1.1 V, res and cap high  met
-UGBW                         at least 1 MHz   1.406 MHz  fs, 125 C, 1.1 V, res and cap high  met
-Phase margin                 at least 55 deg  55.16 deg  fs, 125 C, 1.2 V, res and cap low   met
+DC gain                      at least 60 dB   62.40 dB   fs, 125 C, 1.1 V, res and cap high  met
+UGBW                         at least 1 MHz   1.260 MHz  fs, 125 C, 1.1 V, res and cap high  met
+Phase margin                 at least 55 deg  60.51 deg  fs, 125 C, 1.2 V, res and cap low   met
 Supply current               at most 20 uA    10.10 uA   sf, 125 C, 1.1 V, res and cap high  met
-Saturation margin (stretch)  at least 50 mV   49.8 mV    fs, -40 C, 1.1 V, res and cap high  missed
+Saturation margin (stretch)  at least 50 mV   49.9 mV    fs, -40 C, 1.1 V, res and cap high  missed
 ===========================  ===============  =========  ==================================  ======
 
 Every binding row is met at every crossing as simulated.
@@ -40,18 +40,18 @@ The worst of each figure over the runs of one corner.
 =======  ========  ============  =======  ========  ======  ======  ======
 Process  Res, cap  Conditions    Gain dB  UGBW MHz  PM deg  Idd uA  Sat mV
 =======  ========  ============  =======  ========  ======  ======  ======
-tt       high      all 6         70.65    1.481     68.43   10.05   71.6
-tt       low       all 6         70.65    1.812     56.29   10.05   71.6
-ss       typical   -40 C, 1.1 V  71.58    2.220     71.40   9.85    51.7
-ss       high      all 6         71.58    1.478     69.45   10.01   51.7
-ss       low       all 6         71.58    1.811     57.40   10.01   51.7
-ff       typical   125 C, 1.1 V  66.89    1.626     61.59   10.09   128.9
-ff       high      all 6         66.89    1.474     67.47   10.09   91.4
-ff       low       all 6         66.89    1.800     55.33   10.09   91.4
-sf       high      all 6         65.13    1.518     70.17   10.10   64.4
-sf       low       all 6         65.13    1.860     58.02   10.10   64.4
-fs       high      all 6         61.12    1.406     66.95   10.01   49.8
-fs       low       all 6         61.12    1.718     55.16   10.01   49.8
+tt       high      all 6         71.46    1.319     73.05   10.05   71.7
+tt       low       all 6         71.46    1.619     61.41   10.05   71.7
+ss       typical   -40 C, 1.1 V  71.58    1.974     75.78   9.85    51.8
+ss       high      all 6         71.58    1.314     73.87   10.01   51.8
+ss       low       all 6         71.58    1.616     62.32   10.01   51.8
+ff       typical   125 C, 1.1 V  68.02    1.454     66.59   10.09   129.0
+ff       high      all 6         68.02    1.317     72.25   10.09   91.5
+ff       low       all 6         68.02    1.613     60.57   10.09   91.5
+sf       high      all 6         66.73    1.349     74.40   10.10   76.2
+sf       low       all 6         66.73    1.658     62.72   10.10   76.2
+fs       high      all 6         62.40    1.260     71.86   10.01   49.9
+fs       low       all 6         62.40    1.545     60.51   10.01   49.9
 =======  ========  ============  =======  ========  ======  ======  ======
 
 Wiring capacitance in the direct netlist
@@ -64,9 +64,9 @@ search adds it to ground. At the thinnest phase margin the three netlists give:
 ============================  =======================================
 Netlist                       PM at fs, 125 C, 1.2 V, res and cap low
 ============================  =======================================
-direct, without [parasitics]  56.86 deg
-direct, with [parasitics]     55.34 deg
-extracted                     55.16 deg
+direct, without [parasitics]  62.00 deg
+direct, with [parasitics]     60.67 deg
+extracted                     60.51 deg
 ============================  =======================================
 
 Caveat: Rz over temperature
@@ -82,14 +82,12 @@ the kit's factor for their sheet resistance, the heads left as drawn.
 ==================================  ===========  =============  ====================  ==========
 Condition                           Body factor  PM as run deg  PM with kit's Rz deg  Change deg
 ==================================  ===========  =============  ====================  ==========
-ff, 125 C, 1.1 V, typical passives  0.780        61.59          58.20                 -3.39
-ff, 125 C, 1.1 V, res and cap low   0.795        55.38          52.76                 -2.62
-ff, 125 C, 1.2 V, res and cap low   0.795        55.33          52.71                 -2.62
-fs, 125 C, 1.1 V, res and cap low   0.795        55.20          52.70                 -2.50
-fs, 125 C, 1.2 V, res and cap low   0.795        55.16          52.65                 -2.50
+ff, 125 C, 1.1 V, typical passives  0.780        66.59          63.12                 -3.47
+ff, 125 C, 1.1 V, res and cap low   0.795        60.60          57.91                 -2.69
+ff, 125 C, 1.2 V, res and cap low   0.795        60.57          57.88                 -2.69
+fs, 125 C, 1.1 V, res and cap low   0.795        60.53          57.95                 -2.58
+fs, 125 C, 1.2 V, res and cap low   0.795        60.51          57.93                 -2.58
 ==================================  ===========  =============  ====================  ==========
 
-With the kit's Rz the least phase margin here is 52.65 deg (fs, 125 C, 1.2 V, res and cap low),
-under the row's 55 deg. The phase margin is therefore not closed at the hot
-crossings with res and cap low, and ``unbuilt:sizing:crossings`` stays in
-``signoff/pending`` with these figures until the design gains that margin.
+With the kit's Rz the least phase margin here is 57.88 deg (ff, 125 C, 1.2 V, res and cap low),
+which still meets the row's 55 deg.

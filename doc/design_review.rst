@@ -133,7 +133,7 @@ one on a first-cut schematic.
      - The area budget counted too little gate and no cell overhead.
      - minor
      - The hand pass estimates the cell from the measured fill of the drawn pair cells (about 20%) plus the MIM array.
-     - The area row after layout, which is not built yet (``unbuilt:miller_ota:layout``).
+     - The op-amp's area row on the extracted layout's bounding box: 3335.28 um2 against at most 10000 um2 in the sign-off run by ``make`` on 2026-12-25 (``doc/miller_ota.rst``). The estimate now builds the floorplan's box from the record, 3295 um2 for the committed design, and ``doc/area_report.rst`` sets it beside the drawn box.
    * - R16
      - The ring check passed a floating ring, pieces touching at a corner, a ring that does not tie the pair's body and an unringed pair under another cell name.
      - serious
@@ -169,7 +169,7 @@ cover of a row is not built yet, the row names the open issue that builds it.
      - Two 10 um MIM units 0.84 um apart (capm.2a), each on its own metal3 plate joined by a metal3 strap, give 8 capm.11 errors in Magic's full DRC. One continuous metal3 sheet under both is clean. The KLayout deck's capm.2b also wants 1.2 um between bottom plates unless metal3 fills the gap.
      - moderate
      - The capacitor draws one continuous metal3 bottom plate under the whole grid, and the area estimate is taken from that drawing.
-     - ``lacon_cap_cc`` (7 units of 10 um on one metal3 plate) and ``lacon_cap_small`` pass Magic's full rules and the KLayout deck under the sign-off, and so does the op-amp with the capacitor beside its tracks. ``tests/test_capacitor.py`` holds the plate continuous under every unit.
+     - ``lacon_cap_cc`` (8 units of 10 um on one metal3 plate) and ``lacon_cap_small`` pass Magic's full rules and the KLayout deck under the sign-off, and so does the op-amp with the capacitor beside its tracks. ``tests/test_capacitor.py`` holds the plate continuous under every unit.
    * - R19
      - The load's 3 : 3 and the bias mirror's 1 : 2 : 7 have no exact common centroid. M4's three positions would have to sum to 7.5 and M7's seven to 31.5, and shared drains push odd-count devices to the row ends.
      - moderate
@@ -186,7 +186,7 @@ cover of a row is not built yet, the row names the open issue that builds it.
      - The generator draws the body so that the extracted length equals the record's, and the hand figure uses the kit's weff, leff and head resistance.
      - The DC bench of ``lacon_res_rz`` against the hand figure at tt, res low and high, -40 and 125 C, within 0.5% (``doc/resistor.rst``), and ``tests/test_resistor.py`` on the drawn length (13.235 um drawn, 13.395 um extracted).
    * - R22
-     - The chosen design keeps 63.1 deg at fs, 125 C, 1.2 V with typical passives and 57.0 deg with res and cap low. About 1 deg lost to extraction leaves about 1 deg above 55 deg at that crossing, which the locked corners do not run.
+     - The first chosen design (load and M6 at W 5, Cc of 7 units) keeps 63.1 deg at fs, 125 C, 1.2 V with typical passives and 57.0 deg with res and cap low. About 1 deg lost to extraction leaves about 1 deg above 55 deg at that crossing, which the locked corners do not run.
      - moderate
      - The extracted capacitance of each signal net goes back into the design record, the search runs with res and cap low at fs and ff, 125 C at both supplies, and the crossings are run on the extracted netlist before the corners count as closed.
-     - Not built yet. Issue "Closing the corners" builds it (``unbuilt:sizing:crossings``).
+     - The crossings after extraction (``doc/crossings.rst``) first gave 55.16 deg at fs, 125 C, 1.2 V with res and cap low, and 52.65 deg there with the kit's temperature coefficient of Rz's body, which ngspice drops. The search now carries the record's ``[parasitics]``, scales Rz's body to the kit's value at each temperature and res corner, and scouts res and cap low at fs and ff, 125 C, 1.1 and 1.2 V. From the extracted record it chose the load and M6 at W 7 and Cc of 8 units, which held every row at the 30 conditions with 63.2 deg of phase margin at worst and gave 57.98 deg at worst with res and cap low (``doc/miller_ota_sizing.rst``). On its extracted layout the crossings give 60.51 deg at worst as simulated and 57.88 deg with the kit's Rz (ff, 125 C, 1.2 V, res and cap low), so ``unbuilt:sizing:crossings`` has left ``signoff/pending``.

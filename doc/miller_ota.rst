@@ -12,8 +12,8 @@ primitives by ``lacon/blocks/miller_ota.py``.
 
 Every figure below is of the extracted layout, with wire R and C, unless it is
 marked as the schematic's. ``signoff run signoff/miller_ota.toml`` ended on
-2026-12-25 in SIGNOFF PASS. DRC reported no violation, LVS reported that 49
-devices and 6 ports match, extraction gave 223.1 fF of wiring, and 6 of 6
+2026-12-25 in SIGNOFF PASS. DRC reported no violation, LVS reported that 50
+devices and 6 ports match, extraction gave 243.5 fF of wiring, and 6 of 6
 planted faults were caught.
 
 Ports
@@ -69,7 +69,7 @@ in the schematic too.
      - M3, M4
      - ``xpmos``
      - pfet_01v8_lvt
-     - 5 x 4
+     - 7 x 4
      - 3
    * - tail
      - M5
@@ -87,7 +87,7 @@ in the schematic too.
      - M6
      - ``xpmos``
      - pfet_01v8_lvt
-     - 5 x 1.5
+     - 7 x 1.5
      - 8
    * - sink
      - M7
@@ -96,7 +96,7 @@ in the schematic too.
      - 1 x 2
      - 7
 
-Cc is 7 MIM units of 10 um (1.44 pF nominal), and Rz is 9.5 squares of the
+Cc is 8 MIM units of 10 um (1.65 pF nominal), and Rz is 9.5 squares of the
 1.41 um xhigh_po strip.
 
 Layout
@@ -135,21 +135,21 @@ join the bands at the left (``x1``, ``tail``) and at the right (``tail``,
    * - ``xpmos``
      - ``miller_ota_pmos_ringed``
      - M3, M4 and M6 in one n-well
-     - 57.24 x 9.85
-     - 563.8
+     - 57.24 x 11.85
+     - 678.3
    * - ``xrz``
      - ``miller_ota_rz``
      - Rz
      - 1.81 x 17.95
      - 32.5
    * - ``xcc``
-     - ``lacon_mim_u10_n7_c4``
+     - ``lacon_mim_u10_n8_c4``
      - Cc
      - 45.20 x 23.52
      - 1063.1
 
-The bounding box is 112.85 x 27.38 um, 3089.3 um2, which is 31 % of the
-10,000 um2 row. Cc alone takes 34 % of it.
+The bounding box is 112.85 x 29.55 um, 3335.3 um2, which is 33 % of the
+10,000 um2 row. Cc alone takes 32 % of it.
 
 Specification
 -------------
@@ -173,68 +173,68 @@ there).
      - Status
    * - DC open-loop gain
      - at least 60 dB
-     - 61.121 dB
+     - 62.396 dB
      - fs, 125 C, 1.1 V
-     - 61.121 to 73.787
+     - 62.396 to 73.63
      - met
    * - Unity-gain bandwidth into 2 pF
      - at least 1 MHz
-     - 1.5518 MHz
+     - 1.3923 MHz
      - fs, 125 C, 1.1 V
-     - 1.5518 to 2.3079
+     - 1.3923 to 2.0468
      - met
    * - Phase margin into 2 pF
      - at least 55 deg
-     - 61.205 deg
+     - 66.347 deg
      - fs, 125 C, 1.2 V
-     - 61.205 to 72.341
+     - 66.347 to 76.425
      - met
    * - Supply current, bias reference included
      - at most 20 uA
      - 10.102 uA
      - sf, 125 C, 1.2 V
-     - 9.8406 to 10.102
+     - 9.8408 to 10.102
      - met
    * - Input offset, sigma of 40 mismatch samples
      - at most 2.5 mV
-     - 1.891 mV
+     - 1.2964 mV
      - tt, sigma of 40 samples
-     - 1.891
+     - 1.2964
      - met
    * - Layout bounding box
      - at most 10000 um2
-     - 3089.3 um2
+     - 3335.3 um2
      - the bounding box of miller_ota
-     - 3089.3
+     - 3335.3
      - met
    * - Input noise density at 1 kHz
      - no limit
-     - 99.775 nV/rtHz
+     - 99.393 nV/rtHz
      - ss, 125 C, 1.2 V
-     - 70.41 to 99.775
+     - 70.137 to 99.393
      - measured (stretch)
    * - Common-mode rejection at DC
      - no limit
-     - 49.793 dB
+     - 53.965 dB
      - sf, -40 C, 1.1 V
-     - 49.793 to 92.344
+     - 53.965 to 87.537
      - measured (stretch)
    * - Supply rejection at 1 kHz
      - no limit
-     - 46.629 dB
+     - 50.203 dB
      - sf, -40 C, 1.1 V
-     - 46.629 to 67.284
+     - 50.203 to 66.169
      - measured (stretch)
    * - Least VDS - VDSAT over every transistor
      - at least 50 mV
-     - 49.75 mV
+     - 49.855 mV
      - fs, -40 C, 1.1 V
-     - 49.75 to 130.35
+     - 49.855 to 130.41
      - missed (stretch)
 
 The stretch row *Least VDS - VDSAT over every transistor* is missed on the
-extracted netlist, with 49.75 mV at fs, -40 C, 1.1 V against a bar of at least
-50 mV. The schematic gives 50.049 mV at that condition. A stretch row does not
+extracted netlist, with 49.855 mV at fs, -40 C, 1.1 V against a bar of at least
+50 mV. The schematic gives 50.154 mV at that condition. A stretch row does not
 enter the verdict.
 
 Schematic and extracted
@@ -257,54 +257,54 @@ schematic's own worst condition is the extracted one.
      - Change
    * - DC open-loop gain
      - fs, 125 C, 1.1 V
-     - 61.122 dB
-     - 61.121 dB
-     - -0.00107 dB
+     - 62.395 dB
+     - 62.396 dB
+     - +0.00131 dB
    * - Unity-gain bandwidth into 2 pF
      - fs, 125 C, 1.1 V
-     - 1.592 MHz
-     - 1.5518 MHz
-     - -0.0402 MHz
+     - 1.4254 MHz
+     - 1.3923 MHz
+     - -0.0332 MHz
    * - Phase margin into 2 pF
      - fs, 125 C, 1.2 V
-     - 62.918 deg
-     - 61.205 deg
-     - -1.71 deg
+     - 67.827 deg
+     - 66.347 deg
+     - -1.48 deg
    * - Supply current, bias reference included
      - sf, 125 C, 1.2 V
      - 10.102 uA
      - 10.102 uA
-     - +0.000344 uA
+     - +0.000362 uA
    * - Input offset, sigma of 40 mismatch samples
      - tt, sigma of 40 samples
-     - 1.543 mV
-     - 1.891 mV
-     - +0.348 mV
+     - 1.5021 mV
+     - 1.2964 mV
+     - -0.206 mV
    * - Input noise density at 1 kHz
      - ss, 125 C, 1.2 V
-     - 99.756 nV/rtHz
-     - 99.775 nV/rtHz
-     - +0.0191 nV/rtHz
+     - 99.373 nV/rtHz
+     - 99.393 nV/rtHz
+     - +0.0208 nV/rtHz
    * - Common-mode rejection at DC
      - sf, -40 C, 1.1 V
-     - 49.964 dB
-     - 49.793 dB
-     - -0.171 dB
+     - 54.121 dB
+     - 53.965 dB
+     - -0.156 dB
    * - Supply rejection at 1 kHz
      - sf, -40 C, 1.1 V
-     - 46.778 dB
-     - 46.629 dB
-     - -0.149 dB
+     - 50.333 dB
+     - 50.203 dB
+     - -0.131 dB
    * - Least VDS - VDSAT over every transistor
      - fs, -40 C, 1.1 V
-     - 50.049 mV
-     - 49.75 mV
+     - 50.154 mV
+     - 49.855 mV
      - -0.299 mV
 
 The offset samples use the same seeds on both netlists, but the extracted
 netlist numbers its devices differently, so each sample draws other mismatches
 and the two sigmas come from different draws. A sigma from 40 samples has a
-standard error of about 11 %, and the two differ by 23 %.
+standard error of about 11 %, and the two differ by -14 %.
 
 .. figure:: miller_ota_bode.png
 
@@ -327,20 +327,20 @@ on 2026-12-25 ran the schematic without it at tt, 27 C, 1.2 V.
      - With rshunt
      - Without
    * - DC gain (dB)
-     - 73.71
-     - 73.711
+     - 73.476
+     - 73.477
    * - UGBW (MHz)
-     - 1.9993
-     - 1.9993
+     - 1.7772
+     - 1.7772
    * - Phase margin (deg)
-     - 67.374
-     - 67.374
+     - 72.016
+     - 72.016
    * - Supply current (uA)
      - 9.9864
      - 9.9863
    * - Offset without mismatch (mV)
-     - -0.0010999
-     - -0.0012051
+     - -0.028568
+     - -0.02867
 
 What the sign-off does not judge
 --------------------------------

@@ -201,14 +201,69 @@ op-amp datasheet.
 The committed design
 --------------------
 
-``python3 -m lacon search --budget 400 --seed 3 --out designs/miller_ota/design.toml``
-moved the hand design over the grid and chose a smaller one: the load at 3
-fingers a side, tail, bias and sink at nfet_01v8_lvt W 1, L 2 (2, 1 and 7
-fingers), M6 at W 5, L 1.5 (8 fingers), Cc of 7 units (1.44 pF) and the same
-Rz and ``ib``. Its estimated cell is 2390 um2 against 3910 um2 of the hand
-design, and it draws 10.1 uA at most. That run and ``lacon corners`` on the
-record gave, over the 30 conditions, 61.0 dB of DC gain (fs, 125 C, 1.1 V),
-1.59 MHz of UGBW (same), 63.1 deg of phase margin (fs, 125 C, 1.2 V), and
-57.0 deg with res and cap low. Its saturation margin is 50.0 mV at fs, -40 C,
-1.1 V, just at the stretch row, because the search's cost does not hold it.
-The search record compares the search with a random baseline.
+The first search (``python3 -m lacon search --budget 400 --seed 3 --out
+designs/miller_ota/design.toml``) moved the hand design over the grid and chose a
+smaller one: the load at pfet_01v8_lvt W 5, L 4 with 3 fingers a side, tail, bias
+and sink at nfet_01v8_lvt W 1, L 2 (2, 1 and 7 fingers), M6 at W 5, L 1.5 (8
+fingers), Cc of 7 units (1.44 pF) and the same Rz and ``ib``. It held every row
+at the 30 conditions, with 63.1 deg of phase margin at worst (fs, 125 C, 1.2 V)
+and 57.0 deg with res and cap low. That design was laid out from the primitives
+and signed off after extraction.
+
+The crossings after extraction (``doc/crossings.rst``) then put its least phase
+margin at 55.16 deg (fs, 125 C, 1.2 V, res and cap low). ngspice drops the body
+temperature coefficient of the kit's res_xhigh_po model, so Rz is simulated about
+22% high at 125 C. With the kit's coefficient the phase margin at that crossing
+was 52.65 deg, under the 55 deg row.
+
+The search's own runs therefore scale the body of Rz to the kit's value at each
+temperature and res corner, carry the record's ``[parasitics]``, and scout res
+and cap low at fs and ff, 125 C, at both 1.1 and 1.2 V, which makes 10 scouting
+conditions. The sign-off can't scale the body and still simulates it at its
+25 C value. ``python3 -m lacon search --budget 300 --seed 1 --start
+designs/miller_ota/design.toml`` then widened the load and M6 to W 7 (L 4 with 3
+fingers a side, and L 1.5 with 8 fingers) and took Cc to 8 units of 10 um
+(1.65 pF). The pair (W 3, L 4, 4 a side), the tail, bias and sink, Rz
+(9.5 squares of 1.41 um) and ``ib`` (1 uA) are unchanged. The new layout was
+built and extracted, ``python3 -m lacon parasitics`` wrote its larger wiring into
+the record, and the same search from that record chose the same design after 118
+simulations. Its verification on the direct netlist, with Rz at the kit's
+coefficient, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - DC gain
+     - at least 60 dB
+     - 62.395 dB
+     - fs, 125 C, 1.1 V
+   * - UGBW
+     - at least 1 MHz
+     - 1.401 MHz
+     - fs, 125 C, 1.1 V
+   * - Phase margin
+     - at least 55 deg
+     - 63.206 deg
+     - fs, 125 C, 1.2 V
+   * - Supply current
+     - at most 20 uA
+     - 10.101 uA
+     - sf, 125 C, 1.2 V
+   * - Offset sigma, 40 samples
+     - at most 2.5 mV
+     - 1.502 mV
+     - tt, 27 C, 1.2 V
+
+Its scouting runs gave 57.98 deg of phase margin at worst with res and cap low
+(ff, 125 C, 1.2 V). Its estimated cell is 3295 um2 (gate area 368 um2, MIM
+800 um2), against 4591 um2 for the hand design by the same floorplan estimate,
+and its Pelgrom estimate of the offset is 1.80 mV. The search's cost does not
+hold the saturation margin, which ends 0.15 mV under the 50 mV stretch row on the
+extracted layout (fs, -40 C, 1.1 V). On the new extracted layout the crossings
+give 57.88 deg at worst with the kit's Rz (ff, 125 C, 1.2 V, res and cap low). The
+sign-off of the extracted layout is given in the op-amp datasheet, and the search
+record compares the search with a random baseline.

@@ -14,7 +14,7 @@ record ``designs/miller_ota/design.toml``:
 
 - ``lacon_mirror_bias``: M8 : M5 : M7 = 1 : 2 : 7 (``[bias]``, ``[tail]`` and
   ``[sink]``), NMOS, W 1 um, L 2 um, in a p+ ring on ``vss``,
-- ``lacon_mirror_load``: M3 : M4 = 3 : 3 (``[load]`` twice), PMOS, W 5 um,
+- ``lacon_mirror_load``: M3 : M4 = 3 : 3 (``[load]`` twice), PMOS, W 7 um,
   L 4 um, in an n-well inside its n+ ring on ``vdd``.
 
 The cell builder reads the counts and the unit from the record. It refuses a
@@ -138,8 +138,8 @@ doc/draw_cells.py``.
 ==================  ==================  ==========  ============  ================
 Cell                Bounding box        Area        Devices       Wiring
 ==================  ==================  ==========  ============  ================
-lacon_mirror_bias   32.20 x 6.17 um     198.67 um2  13, 4 ports   19.77 fF
-lacon_mirror_load   36.95 x 9.83 um     363.22 um2  8, 3 ports    66.73 fF
+lacon_mirror_bias   32.20 x 6.17 um     198.67 um2  13, 4 ports   19.48 fF
+lacon_mirror_load   36.95 x 11.83 um    437.12 um2  8, 3 ports    77.16 fF
 ==================  ==================  ==========  ============  ================
 
 Benches
@@ -169,10 +169,10 @@ again.
 Node        Voltage      Held in the bench as
 ==========  ===========  ===========================================
 ``ib``      578.9 mV     the bias diode itself, fed with 1 uA (``ib_ua``)
-``tail``    207.2 mV     ``vhold_tail``, 0.2072 V to ``vss``
+``tail``    207.3 mV     ``vhold_tail``, 0.2073 V to ``vss``
 ``out``     700.0 mV     ``vhold_out``, 0.7000 V to ``vss``
-``x1``      666.3 mV     the load diode itself, fed with 0.9331 uA (3 x M3)
-``out1``    666.2 mV     ``vhold_out1``, 0.5338 V below ``vdd``
+``x1``      683.9 mV     the load diode itself, fed with 0.9331 uA (3 x M3)
+``out1``    681.0 mV     ``vhold_out1``, 0.5190 V below ``vdd``
 ==========  ===========  ===========================================
 
 The PMOS output is held a fixed voltage below ``vdd``, so it keeps its source
@@ -191,26 +191,26 @@ farther it lies above VDSAT. The integral therefore lies between the VDS
 difference times gds/ID at the diode's end and the same times the mean of the
 two ends. The gds/ID of one finger at each end comes from the same operating
 point (M8 0.144 /V at 0.579 V, M5 0.369 /V at 0.207 V, M7 0.138 /V at 0.700 V,
-M3 and M4 0.049 /V at 0.534 V).
+M3 0.0618 /V at 0.516 V and M4 0.0616 /V at 0.519 V).
 
 At the extreme corners the outputs stay at their tt voltages, while the diode's
 voltage moves. The bench prints it: 559 mV (ss, 125 C, 1.1 V) and 589 mV (ff,
--40 C) against 579 mV at tt for the NMOS, and 449 mV and 571 mV against 534 mV
+-40 C) against 579 mV at tt for the NMOS, and 427 mV and 557 mV against 516 mV
 for the PMOS. We round the larger shift up to 50 mV for the NMOS diode and to
 100 mV for the PMOS diode, and the row spans the hand range over that shift,
 rounded outward.
 
-==========  ===========  ==================  =================  ===============
+==========  ===========  ==================  =================  ================
 Output      VDS diff.    Hand, tt            Hand over corners  Row
-==========  ===========  ==================  =================  ===============
-``tail``    -371.7 mV    -9.53 to -5.35 %    -10.82 to -4.63 %  -11 to -4.5 %
+==========  ===========  ==================  =================  ================
+``tail``    -371.6 mV    -9.52 to -5.35 %    -10.81 to -4.63 %  -11 to -4.5 %
 ``out``     +121.1 mV    +1.67 to +1.74 %    +0.98 to +2.46 %   +1.0 to +2.5 %
-``out1``    +0.1 mV      +0.0006 %           -0.49 to +0.50 %   -0.5 to +0.5 %
-==========  ===========  ==================  =================  ===============
+``out1``    +2.8 mV      +0.018 %            -0.60 to +0.64 %   -0.65 to +0.65 %
+==========  ===========  ==================  =================  ================
 
-At tt the extracted cells give -6.68 %, +1.72 % and +0.0008 %, each inside its
-hand range. Twice or half of either NMOS error (-13.4 % or -3.3 % for the
-tail, +3.4 % or +0.86 % for the sink) falls outside its row, and so does an
+At tt the extracted cells give -6.67 %, +1.72 % and +0.018 %, each inside or
+at its hand figure. Twice or half of either NMOS error (-13.3 % or -3.3 % for
+the tail, +3.4 % or +0.86 % for the sink) falls outside its row, and so does an
 output on the wrong bus or an error of the wrong sign.
 
 Hand calculation of the sigma
@@ -223,9 +223,9 @@ units against a reference of m units is
   sigma = (gm / ID) A sqrt(1 / (n W L) + 1 / (m W L)),
 
 with the VT coefficient A and gm/ID of one finger at the diode's point (13.19 /V
-for M8, 13.09 /V for M3, from the same operating point). The bias unit's bin
+for M8, 14.33 /V for M3, from the same operating point). The bias unit's bin
 carries 5.456 mV um, which the simulated models also draw. The load unit's bin
-(pfet W 5, L 4) carries 13.89 mV um in the kit's binned files, while the
+(pfet W 7, L 4) carries 13.89 mV um in the kit's binned files, while the
 simulated models draw 10.89 mV um. The rows take the simulated coefficient,
 which is the one that draws the samples, and hold the sampled sigma within a
 factor of 1.4 either way, which still catches a factor of 2.
@@ -235,10 +235,10 @@ Output      Areas (um2)                  VT sigma    Hand sigma    Row
 ==========  ===========================  ==========  ============  ==================
 ``tail``    4 against 2                  4.73 mV     6.23 %        4.4 to 8.7 %
 ``out``     14 against 2                 4.12 mV     5.44 %        3.9 to 7.6 %
-``out1``    60 against 60                1.99 mV     2.60 %        1.85 to 3.65 %
+``out1``    84 against 84                1.68 mV     2.41 %        1.72 to 3.37 %
 ==========  ===========================  ==========  ============  ==================
 
-With the binned coefficient the load's figure is 3.32 %. The single M8 finger
+With the binned coefficient the load's figure is 3.07 %. The single M8 finger
 (2 um2) carries most of the bias mirror's sigma, 3.86 mV of the 4.73 mV for
 the tail, so the op-amp's tail and sink currents scatter by about 6 % from
 ``ib`` between samples.
@@ -246,10 +246,10 @@ the tail, so the op-amp's tail and sink currents scatter by about 6 % from
 Results
 -------
 
-All figures below come from ``signoff run signoff/wip_mirror.toml`` on the
-extracted netlists (C and wire R), run on 2026-12-25 with the cells, benches and
-rows that now stand in ``signoff/primitives.toml``. DRC (KLayout deck and
-Magic's full rules), LVS and extraction pass on both cells in the same run.
+All figures below come from ``signoff run signoff/primitives.toml`` on the
+extracted netlists (C and wire R), run by ``make`` on 2026-12-25. DRC (KLayout
+deck and Magic's full rules), LVS and extraction pass on both cells in the same
+run.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +261,8 @@ Magic's full rules), LVS and extraction pass on both cells in the same run.
      - ff, -40 C, 1.2 V
    * - ``tail`` error
      - -11 to -4.5 %
-     - -6.68 %
-     - -6.51 %
+     - -6.67 %
+     - -6.50 %
      - -7.46 %
    * - ``out`` error
      - +1.0 to +2.5 %
@@ -270,13 +270,13 @@ Magic's full rules), LVS and extraction pass on both cells in the same run.
      - +1.67 %
      - +1.87 %
    * - ``out1`` error
-     - -0.5 to +0.5 %
-     - +0.0008 %
-     - +0.42 %
-     - -0.20 %
+     - -0.65 to +0.65 %
+     - +0.018 %
+     - +0.55 %
+     - -0.25 %
    * - ``tail`` sigma, 40 samples
      - 4.4 to 8.7 %
-     - 6.77 %
+     - 6.78 %
      -
      -
    * - ``out`` sigma, 40 samples
@@ -285,8 +285,8 @@ Magic's full rules), LVS and extraction pass on both cells in the same run.
      -
      -
    * - ``out1`` sigma, 40 samples
-     - 1.85 to 3.65 %
-     - 1.94 %
+     - 1.72 to 3.37 %
+     - 1.82 %
      -
      -
 
@@ -299,20 +299,20 @@ Crossings
 ---------
 
 We ran both benches once outside CI at the crossings of the op-amp's ranges,
-all at 1.1 V, with the same extraction and a copy of the configuration that
-held these corners:
+all at 1.1 V, in ngspice on the decks and extracted netlists of the sign-off run
+above, with only the corner and the temperature changed:
 
 ==================  ==========  ==========  ==========  ==========  ==========
 Condition           NMOS diode  ``tail``    ``out``     PMOS diode  ``out1``
 ==================  ==========  ==========  ==========  ==========  ==========
-ss, -40 C           642 mV      -8.29 %     +0.97 %     731 mV      -1.07 %
-ff, 125 C           505 mV      -5.71 %     +2.35 %     288 mV      +1.94 %
-sf, -40 C           584 mV      -7.37 %     +1.96 %     784 mV      -1.40 %
-fs, 125 C           564 mV      -6.48 %     +1.60 %     232 mV      +3.50 %
+ss, -40 C           642 mV      -8.28 %     +0.97 %     719 mV      -1.40 %
+ff, 125 C           505 mV      -5.71 %     +2.35 %     265 mV      +2.25 %
+sf, -40 C           584 mV      -7.37 %     +1.96 %     772 mV      -1.83 %
+fs, 125 C           564 mV      -6.47 %     +1.60 %     209 mV      +3.99 %
 ==================  ==========  ==========  ==========  ==========  ==========
 
-These conditions move the diodes by up to 300 mV, far past the allowance of
+These conditions move the diodes by up to 310 mV, far past the allowance of
 the rows, while the bench still holds the outputs at their tt voltages. The
 NMOS errors stay close to the rows (``out`` at ss, -40 C falls 0.03 % below its
-lower edge). The load's errors reach 3.5 %, which measures the held voltage
+lower edge). The load's errors reach 4.0 %, which measures the held voltage
 and not the op-amp, where ``out1`` follows VSG6 and so tracks the diode.

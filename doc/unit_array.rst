@@ -12,7 +12,7 @@ and the rail on buses below it, with a contact on every gate. The primitive is
 ``lacon/primitives/array.py``.
 
 In the op-amp the array draws M6, the ``[cs]`` group of the design record
-(8 units of ``pfet_01v8_lvt`` at W 5 um, L 1.5 um, drain ``out``, gate
+(8 units of ``pfet_01v8_lvt`` at W 7 um, L 1.5 um, drain ``out``, gate
 ``out1``). With one device the array is M6's row: four drain-sharing pairs
 between five source diffusions on ``vdd``, and two end dummies with all four
 terminals on ``vdd``, which LVS drops as shorted and the schematic leaves out.
@@ -63,7 +63,7 @@ The 2 + 6 cases miss by one pitch because A holds a single pair, whose centre
 can only lie on an odd place. A lone unit is always at a row end, so a 1 + 7
 split leaves the single unit 3.5 pitches off in one row. The pitch along the
 row is 1.78 um (L 1.5 um plus the 0.28 um contacted gap), and the row pitch of
-the two-row cell is 8.37 um.
+the two-row cell is 10.37 um.
 
 Test cells
 ----------
@@ -130,7 +130,7 @@ lacon_array_unit        MU_1, MR_1 to MR_7           2, drains on ``du`` and ``d
 lacon_array_two_rows    MU_1, MR_1 to MR_7           4, drains on ``du`` and ``dr``
 ======================  ===========================  ==================================
 
-Every device is ``pfet_01v8_lvt`` at W 5 um, L 1.5 um, one instance a finger,
+Every device is ``pfet_01v8_lvt`` at W 7 um, L 1.5 um, one instance a finger,
 with its body on ``vdd``. A dummy in the schematic has its gate and source on
 ``vdd``.
 
@@ -160,34 +160,33 @@ The sum is forced, so ``sum_ratio`` is 1 when the unit carries exactly an
 eighth of it. A unit count off by one, in the cell or in the deck, moves it to
 8/9 or 8/7, a unit of two fingers to 0.5, and swapped drains to 1/7. Nothing
 else is expected to move it by more than 0.1%. The rail bus carries 7 uA
-through about 7 ohms, which shifts a unit's gate drive by under 0.05 mV (0.06%
+through about 7 ohms, which shifts a unit's gate drive by under 0.05 mV (0.07%
 of its current). When hot, the off dummy beside the unit and the unit's drain,
 which no second unit shares, leak a fraction of a nanoampere into ``du``. The
 row holds 0.98 to 1.02 at tt and at both extreme corners.
 
-For the sigma we take gm/ID from the gm/ID table of the W 5, L 1.5 point at
-0.875 uA and VSD 0.5 V, tt, 27 C (``python3 -m lacon tables --points
-pfet_01v8_lvt:5:1.5``): 13.16 /V at VSG 0.533 V. One unit has W L = 7.5 um2, so
-its VT sigma is A / sqrt(7.5 um2).
+For the sigma we take gm/ID of one M6 finger at the op-amp's operating point
+at tt, 27 C, 1.2 V (``designs/miller_ota/oppoint.toml``): 14.67 /V at 0.890 uA,
+VSG 0.519 V and VSD 0.500 V. One unit has W L = 10.5 um2, so its VT sigma is
+A / sqrt(10.5 um2).
 
-- With the bin's coefficient, 13.89 mV um, sigma VT is 5.07 mV.
-- With the simulated models' coefficient, 10.89 mV um, sigma VT is 3.98 mV.
+- With the bin's coefficient, 13.89 mV um, sigma VT is 4.29 mV.
+- With the simulated models' coefficient, 10.89 mV um, sigma VT is 3.36 mV.
 
 With the sum held fixed, a unit's current moves with its own VT less the mean of
-all eight, so sigma(I)/I = gm/ID x sigma VT x sqrt(1 - 1/8). This gives 6.24%
-from the bin's coefficient and 4.89% from the simulated one. The samples are
-drawn with the simulated coefficient, so the row is centred on 4.89% and takes
-the project's factor of 1.4 each way, 3.5% to 6.8%. A factor of 2 either way is
+all eight, so sigma(I)/I = gm/ID x sigma VT x sqrt(1 - 1/8). This gives 5.88%
+from the bin's coefficient and 4.61% from the simulated one. The samples are
+drawn with the simulated coefficient, so the row is centred on 4.61% and takes
+the project's factor of 1.4 each way, 3.3% to 6.4%. A factor of 2 either way is
 caught, and the bin's figure lies inside the window. The PMOS current moves by
 somewhat less than gm/ID per volt of VT (0.85 at W 5, L 2 in the kit's notes in
-``lacon/kit/points.py``), so we expect the sampled sigma to fall below 4.89%.
+``lacon/kit/points.py``), so we expect the sampled sigma to fall below 4.61%.
 
 Figures
 -------
 
-All figures come from ``signoff run`` on the array's cells, benches and rows of
-``signoff/primitives.toml``, run alone as a working configuration on
-2026-12-25 on the extracted netlists (C and wire R). DRC, LVS and extraction
+All figures come from ``signoff run signoff/primitives.toml`` on the extracted
+netlists (C and wire R), run by ``make`` on 2026-12-25. DRC, LVS and extraction
 passed on all three cells in that run.
 
 .. list-table::
@@ -203,29 +202,30 @@ passed on all three cells in that run.
      - 0.98 to 1.02
      - 1.000
      - 0.99996
-     - 0.99949
+     - 0.99954
      - 0.99996
    * - ``unit_sigma``, 40 samples
-     - 0.035 to 0.068
-     - 0.0489
-     - 0.0437
+     - 0.033 to 0.064
+     - 0.0461
+     - 0.0421
      -
      -
 
-The sampled sigma is 0.89 of the hand figure from the simulated coefficient and
-0.70 of the one from the bin's coefficient. At ss, 125 C the unit carries 0.05%
+The sampled sigma is 0.91 of the hand figure from the simulated coefficient and
+0.72 of the one from the bin's coefficient. At ss, 125 C the unit carries 0.05%
 more than an eighth, which is the leakage of its dummy and its drain.
 
 ==========================  ===========================  =========  =======================
 Cell                        Bounding box                 Area       LVS
 ==========================  ===========================  =========  =======================
-lacon_array_m6              21.51 x 9.83 um              211.4 um2  8 devices, 3 ports
-lacon_array_unit            21.51 x 10.39 um             223.5 um2  10 devices, 4 ports
-lacon_array_two_rows        15.77 x 18.76 um             295.9 um2  12 devices, 4 ports
+lacon_array_m6              21.51 x 11.83 um             254.5 um2  8 devices, 3 ports
+lacon_array_unit            21.51 x 12.39 um             266.5 um2  10 devices, 4 ports
+lacon_array_two_rows        15.77 x 22.76 um             358.9 um2  12 devices, 4 ports
 ==========================  ===========================  =========  =======================
 
 ``UnitArray.plain()`` draws the same fingers in one row with no dummies and no
 interleaving, in the same ring, for the area report. For M6 it measures
-17.95 x 9.83 um (176.4 um2), so the two dummies cost 35 um2. It passed
-Magic's and KLayout's DRC in a working run of ``signoff``, and it has no
-schematic or bench.
+17.95 x 11.83 um (212.3 um2), so the two dummies cost 42 um2. It passed
+Magic's and KLayout's DRC in a working run of ``signoff`` at the W 5 um unit of
+the first record and has not been checked at W 7 um. It has no schematic or
+bench.

@@ -65,9 +65,13 @@ def test_agreement_fails_just_outside_either_end_of_the_bound():
 # THE REPORT'S OWN FIGURES
 def test_every_plain_row_is_no_larger_than_its_primitive(found):
     assert [primitive.key for primitive in found] == ["load", "m6", "pair", "bias", "rz", "cc"]
+    # A plain row of MIM units is one long row, which is larger than a full grid, so only
+    # the transistor rows, which lose their dummies and interleaving, must shrink.
     for primitive in found:
+        if primitive.key in ("rz", "cc"):
+            continue
         ringed, plain = primitive.ringed.bbox(), primitive.plain.bbox()
-        assert plain.width <= ringed.width + 1e-6 or primitive.key == "cc", primitive.key
+        assert plain.width <= ringed.width + 1e-6, primitive.key
         assert area.area_um2(primitive.plain) <= area.area_um2(primitive.ringed) + 1e-6, primitive.key
     assert area.area_um2(by_key(found, "rz").plain) == pytest.approx(area.area_um2(by_key(found, "rz").ringed))
 
@@ -149,7 +153,8 @@ def test_estimate_follows_the_widest_band(record):
 def signoff_folder(tmp_path, found, drop=None, value=None):
     """Sign-off reports that give every cell its drawn area, with one figure dropped or replaced."""
     folder = tmp_path / "signoff"
-    figures = {"miller_ota": {f"{netlist.NAME}.area_um2": 3100.0},
+    opamp = area.area_um2(miller_ota.layout(design.load(RECORD)))
+    figures = {"miller_ota": {f"{netlist.NAME}.area_um2": opamp},
                "primitives": {f"{p.test_cell}.area_um2": area.area_um2(p.ringed) for p in found if p.test_cell}}
     for config, values in figures.items():
         if drop in values:

@@ -13,11 +13,13 @@ from lacon.kit import points as kit
 from lacon.kit.paths import KitError
 from lacon.primitives import capacitor
 from lacon.primitives.capacitor import KEEP_OUT, MimCapacitor
+from lacon.sizing import design
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cap_cc.sp"
 CONFIG = ROOT / "signoff" / "primitives.toml"
 PATCH = ROOT / "tests" / "faults" / "cc_quarter.patch"
+RECORD = ROOT / "designs" / "miller_ota" / "design.toml"
 
 
 def painted(cell, layer):
@@ -167,7 +169,8 @@ def test_top_plate_comes_first():
 
 # ROWS AGAINST THE HAND FIGURES
 def test_rows_follow_the_hand_figures():
-    cc = MimCapacitor(10, 7)
+    record = design.load(RECORD).cc
+    cc = MimCapacitor(record.unit_um, record.units)
     rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
     for name, corner in (("cap_nom", "nom"), ("cap_low", "low"), ("cap_high", "high")):
         assert rows[name]["min"] == math.floor(0.99 * cc.hand_ff(corner)), name

@@ -126,8 +126,17 @@ def test_bias_mirror_of_two_unit_sizes_is_refused():
         miller_ota.cells(record)
 
 
-def test_capacitor_taller_than_the_bands_is_refused():
+def test_capacitor_taller_than_the_bands_raises_the_top():
     record = design.load(RECORD)
-    record = replace(record, cc=replace(record.cc, units=20))
-    with pytest.raises(miller_ota.FloorplanError, match="reaches below"):
+    top, _ = miller_ota.floorplan(replace(record, cc=replace(record.cc, units=20)))
+    outline = top.bbox()
+    vdd = next(box for net, layer, box in top.labels if net == "vdd")
+    assert outline.height > miller_ota.layout(record).bbox().height + 10
+    assert vdd.y1 >= outline.y1 - 1e-6
+
+
+def test_strip_too_long_for_the_top_plate_is_refused():
+    record = design.load(RECORD)
+    record = replace(record, rz=replace(record.rz, squares=40))
+    with pytest.raises(miller_ota.FloorplanError, match="Rz reaches below"):
         miller_ota.layout(record)

@@ -61,7 +61,7 @@ def test_xschem_and_direct_netlists_hold_the_same_devices(both):
 def test_one_finger_moved_is_seen(both):
     direct, drawn = both
     line = next(l for l in drawn.splitlines() if l.startswith("XM4_1 "))
-    moved = drawn.replace(line, line.replace("W=5", "W=3"))
+    moved = drawn.replace(line, re.sub(r"W=\S+", "W=3", line))
     assert moved != drawn
     assert devices(direct) != devices(moved)
 

@@ -10,6 +10,7 @@ from lacon.kit import paths
 from lacon.kit.paths import KitError
 from lacon.primitives import resistor
 from lacon.primitives.resistor import EXTRACTED_GROWTH, HEAD_LENGTH, ResistorStrip
+from lacon.sizing import design, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -210,3 +211,24 @@ def test_bins_fail_a_strip_drawn_off_the_kit_widths():
     result = check_bins(FIXTURES / "lacon_res_wide.extracted.spice")
     assert result.returncode != 0
     assert "W=1.42 is not a kit width" in result.stdout + result.stderr
+
+
+# BODY TEMPERATURE COEFFICIENT FOR THE SEARCH
+def test_body_tempco_is_one_at_the_models_tnom_and_falls_when_hot():
+    strip = ResistorStrip(1.41, 9.5, 1)
+    tnom = resistor.xhigh_model().tnom
+    assert strip.body_tempco("typical", tnom) == pytest.approx(1.0)
+    hot, cold = strip.body_tempco("typical", 125), strip.body_tempco("typical", -40)
+    assert 0.7 < hot < 0.85 and 1.1 < cold < 1.25
+
+
+def test_scaled_body_goes_into_the_searchs_netlist_only():
+    record = design.load(ROOT / "designs" / "miller_ota" / "design.toml")
+    plain = [line for line in netlist.subcircuit(record).splitlines() if line.startswith("XRZ")]
+    hot = [line for line in netlist.subcircuit(record, ("low", 125)).splitlines() if line.startswith("XRZ")]
+    schematic = [line for line in netlist.circuit(record).spice().splitlines() if line.startswith("XRZ")]
+    assert plain == schematic and hot != plain
+    length = float(hot[0].split("L=")[1].split()[0])
+    dl = resistor.xhigh_model().dl
+    factor = netlist.rz_strip(record).body_tempco("low", 125)
+    assert length - dl == pytest.approx((netlist.rz_strip(record).segment_l - dl) * factor, abs=1e-4)

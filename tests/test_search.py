@@ -14,6 +14,7 @@ from lacon.sizing.cache import CacheError
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "miller_ota" / "hand.toml"
+SCOUTS = len(search.SCOUTING)            # runs of one candidate
 CASES = ROOT / "tests" / "cases" / "search"
 
 try:
@@ -342,7 +343,7 @@ def test_progress_names_simulations_cost_and_area(tmp_path, threads):
     lines = []
     fake_search(tmp_path, threads, Fake(), 16, log=lines)
     area = hand.area_estimate_um2(start())
-    assert lines[0].startswith(f"8/16 simulations, best cost 0.000, best area {area:.0f} um2")
+    assert lines[0].startswith(f"{SCOUTS}/16 simulations, best cost 0.000, best area {area:.0f} um2")
     assert lines[-1].startswith("stopped after 16 of 16 simulations")
 
 
@@ -358,11 +359,12 @@ def test_failed_runs_give_no_pass(tmp_path, threads):
 def test_a_failed_run_is_not_cached(tmp_path, threads):
     cache = search.bench_cache(tmp_path / "cache.sqlite")
     failing = Fake(fail=lambda design, run: run[0] == "ff")
-    fake_search(tmp_path, threads, failing, 8, cache=cache)
+    fake_search(tmp_path, threads, failing, SCOUTS, cache=cache)
     again = Fake()
-    found = fake_search(tmp_path, threads, again, 8, cache=cache)
-    assert [(design, run[0]) for design, run in again.calls[:2]] == [(start(), "ff")] * 2
-    assert found.first_feasible == 2 and found.candidates > 1
+    found = fake_search(tmp_path, threads, again, SCOUTS, cache=cache)
+    ff = sum(1 for run in search.SCOUTING if run[0] == "ff")
+    assert [(design, run[0]) for design, run in again.calls[:ff]] == [(start(), "ff")] * ff
+    assert found.first_feasible == ff and found.candidates > 1
 
 
 def test_garbled_result_stops_the_search(tmp_path, threads):
@@ -448,16 +450,16 @@ def test_a_changed_bench_text_misses_the_cache(tmp_path, threads):
 
     def again():
         fake = Fake()
-        search.run(8, 1, "local", RECORD, threads, search.bench_cache(path, deck, ("python3", post)),
+        search.run(SCOUTS, 1, "local", RECORD, threads, search.bench_cache(path, deck, ("python3", post)),
                    log=lambda line: None, simulate=fake, run_root=tmp_path, deck=deck, post=("python3", post))
         return sum(1 for design, _ in fake.calls if design == start())
 
-    assert again() == 8
+    assert again() == SCOUTS
     assert again() == 0
     deck.write_text(deck.read_text().replace("* supply, reference current and load", "* supply and load"))
-    assert again() == 8
+    assert again() == SCOUTS
     post.write_text(post.read_text() + "\n")
-    assert again() == 8
+    assert again() == SCOUTS
 
 
 def test_a_corrupt_cache_fails_with_a_message(tmp_path, capsys):
@@ -499,12 +501,13 @@ def test_transconductances_sum_each_group(tmp_path):
 def test_search_with_the_real_bench(tmp_path):
     cache = search.bench_cache(tmp_path / "cache.sqlite")
     with ProcessPoolExecutor(max_workers=4) as executor:
-        found = search.run(10, 1, "local", RECORD, executor, cache, log=lambda line: None,
+        found = search.run(SCOUTS + 2, 1, "local", RECORD, executor, cache, log=lambda line: None,
                            run_root=tmp_path / "runs", timeout=120)
-    assert found.budget.used == 10 and found.first_feasible == 8
+    assert found.budget.used == SCOUTS + 2 and found.first_feasible == SCOUTS
     assert found.best is not None and found.best.design == start()
     typical = found.best.results[search.TYPICAL]
-    direct = measure.measure(RECORD, "tt", 27, 1.2, run_dir=tmp_path / "direct")
+    # the search's own bench scales Rz's body to the kit's value at the temperature
+    direct = measure.measure(RECORD, "tt", 27, 1.2, run_dir=tmp_path / "direct", rz_tempco=True)
     assert {name: typical[name] for name in measure.FIGURES} == direct
     assert 0.3 < typical["gm3_us"] / typical["gm1_us"] < 2
     assert search.pelgrom_mv(start(), typical) < hand.TARGETS["offset_mv"]
@@ -517,14 +520,14 @@ def test_dask_executor_gives_the_same_figures(tmp_path):
     with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, host="127.0.0.1",
                       dashboard_address=None) as cluster, Client(cluster, timeout=60) as client:
         assert client.scheduler_info()["address"].startswith("tcp://127.0.0.1:")
-        found = search.run(8, 1, "local", RECORD, client.get_executor(), None, log=lambda line: None,
+        found = search.run(SCOUTS, 1, "local", RECORD, client.get_executor(), None, log=lambda line: None,
                            run_root=tmp_path / "dask", timeout=120)
         workers = len(client.scheduler_info()["workers"])
     assert workers == 2
     with ProcessPoolExecutor(max_workers=2) as executor:
-        local = search.run(8, 1, "local", RECORD, executor, None, log=lambda line: None,
+        local = search.run(SCOUTS, 1, "local", RECORD, executor, None, log=lambda line: None,
                            run_root=tmp_path / "local", timeout=120)
-    assert found.budget.used == 8 and found.best is not None
+    assert found.budget.used == SCOUTS and found.best is not None
     assert found.best.results == local.best.results
     assert len(list((tmp_path / "dask").iterdir())) == 2
 

@@ -72,82 +72,82 @@ C {lab_pin.sym} 980 290 0 1 {name=lab45 lab=x1}
 C {lab_pin.sym} 940 320 0 0 {name=lab46 lab=vss}
 C {lab_pin.sym} 980 350 0 1 {name=lab47 lab=vss}
 C {lab_pin.sym} 980 320 0 1 {name=lab48 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 480 0 0 {name=M3D_1 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 480 0 0 {name=M3D_1 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 510 0 1 {name=lab49 lab=out1}
 C {lab_pin.sym} 220 480 0 0 {name=lab50 lab=vdd}
 C {lab_pin.sym} 260 450 0 1 {name=lab51 lab=vdd}
 C {lab_pin.sym} 260 480 0 1 {name=lab52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 480 0 0 {name=M4_1 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 480 0 0 {name=M4_1 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 510 0 1 {name=lab53 lab=out1}
 C {lab_pin.sym} 460 480 0 0 {name=lab54 lab=x1}
 C {lab_pin.sym} 500 450 0 1 {name=lab55 lab=vdd}
 C {lab_pin.sym} 500 480 0 1 {name=lab56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 480 0 0 {name=M3_1 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 480 0 0 {name=M3_1 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 510 0 1 {name=lab57 lab=x1}
 C {lab_pin.sym} 700 480 0 0 {name=lab58 lab=x1}
 C {lab_pin.sym} 740 450 0 1 {name=lab59 lab=vdd}
 C {lab_pin.sym} 740 480 0 1 {name=lab60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 480 0 0 {name=M3_2 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 480 0 0 {name=M3_2 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 510 0 1 {name=lab61 lab=x1}
 C {lab_pin.sym} 940 480 0 0 {name=lab62 lab=x1}
 C {lab_pin.sym} 980 450 0 1 {name=lab63 lab=vdd}
 C {lab_pin.sym} 980 480 0 1 {name=lab64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 640 0 0 {name=M4_2 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 640 0 0 {name=M4_2 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 670 0 1 {name=lab65 lab=out1}
 C {lab_pin.sym} 220 640 0 0 {name=lab66 lab=x1}
 C {lab_pin.sym} 260 610 0 1 {name=lab67 lab=vdd}
 C {lab_pin.sym} 260 640 0 1 {name=lab68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 640 0 0 {name=M4_3 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 640 0 0 {name=M4_3 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 670 0 1 {name=lab69 lab=out1}
 C {lab_pin.sym} 460 640 0 0 {name=lab70 lab=x1}
 C {lab_pin.sym} 500 610 0 1 {name=lab71 lab=vdd}
 C {lab_pin.sym} 500 640 0 1 {name=lab72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 640 0 0 {name=M3_3 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 640 0 0 {name=M3_3 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 670 0 1 {name=lab73 lab=x1}
 C {lab_pin.sym} 700 640 0 0 {name=lab74 lab=x1}
 C {lab_pin.sym} 740 610 0 1 {name=lab75 lab=vdd}
 C {lab_pin.sym} 740 640 0 1 {name=lab76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 640 0 0 {name=M3D_2 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 640 0 0 {name=M3D_2 W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 670 0 1 {name=lab77 lab=x1}
 C {lab_pin.sym} 940 640 0 0 {name=lab78 lab=vdd}
 C {lab_pin.sym} 980 610 0 1 {name=lab79 lab=vdd}
 C {lab_pin.sym} 980 640 0 1 {name=lab80 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 800 0 0 {name=M6_1 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 800 0 0 {name=M6_1 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 830 0 1 {name=lab81 lab=out}
 C {lab_pin.sym} 220 800 0 0 {name=lab82 lab=out1}
 C {lab_pin.sym} 260 770 0 1 {name=lab83 lab=vdd}
 C {lab_pin.sym} 260 800 0 1 {name=lab84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 800 0 0 {name=M6_2 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 800 0 0 {name=M6_2 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 830 0 1 {name=lab85 lab=out}
 C {lab_pin.sym} 460 800 0 0 {name=lab86 lab=out1}
 C {lab_pin.sym} 500 770 0 1 {name=lab87 lab=vdd}
 C {lab_pin.sym} 500 800 0 1 {name=lab88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=M6_3 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=M6_3 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 830 0 1 {name=lab89 lab=out}
 C {lab_pin.sym} 700 800 0 0 {name=lab90 lab=out1}
 C {lab_pin.sym} 740 770 0 1 {name=lab91 lab=vdd}
 C {lab_pin.sym} 740 800 0 1 {name=lab92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 800 0 0 {name=M6_4 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 800 0 0 {name=M6_4 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 830 0 1 {name=lab93 lab=out}
 C {lab_pin.sym} 940 800 0 0 {name=lab94 lab=out1}
 C {lab_pin.sym} 980 770 0 1 {name=lab95 lab=vdd}
 C {lab_pin.sym} 980 800 0 1 {name=lab96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 960 0 0 {name=M6_5 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 960 0 0 {name=M6_5 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 990 0 1 {name=lab97 lab=out}
 C {lab_pin.sym} 220 960 0 0 {name=lab98 lab=out1}
 C {lab_pin.sym} 260 930 0 1 {name=lab99 lab=vdd}
 C {lab_pin.sym} 260 960 0 1 {name=lab100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 960 0 0 {name=M6_6 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 960 0 0 {name=M6_6 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 990 0 1 {name=lab101 lab=out}
 C {lab_pin.sym} 460 960 0 0 {name=lab102 lab=out1}
 C {lab_pin.sym} 500 930 0 1 {name=lab103 lab=vdd}
 C {lab_pin.sym} 500 960 0 1 {name=lab104 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 960 0 0 {name=M6_7 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 960 0 0 {name=M6_7 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 990 0 1 {name=lab105 lab=out}
 C {lab_pin.sym} 700 960 0 0 {name=lab106 lab=out1}
 C {lab_pin.sym} 740 930 0 1 {name=lab107 lab=vdd}
 C {lab_pin.sym} 740 960 0 1 {name=lab108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 960 0 0 {name=M6_8 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 960 0 0 {name=M6_8 W=7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 990 0 1 {name=lab109 lab=out}
 C {lab_pin.sym} 940 960 0 0 {name=lab110 lab=out1}
 C {lab_pin.sym} 980 930 0 1 {name=lab111 lab=vdd}
@@ -242,3 +242,6 @@ C {lab_pin.sym} 960 1790 0 0 {name=lab179 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1920 0 0 {name=CC7 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 240 1890 0 0 {name=lab180 lab=mid}
 C {lab_pin.sym} 240 1950 0 0 {name=lab181 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1920 0 0 {name=CC8 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 480 1890 0 0 {name=lab182 lab=mid}
+C {lab_pin.sym} 480 1950 0 0 {name=lab183 lab=out}

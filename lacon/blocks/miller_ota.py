@@ -111,17 +111,20 @@ def floorplan(design):
     right_edge = max(band.bbox().x1 for band in bands)
     right_x = {net: snap(right_edge + (index + 1) * TRACK_PITCH) for index, net in enumerate(RIGHT_TRACKS)}
 
-    # Cc top-aligned with the PMOS band beside Rz, whose head is level with the top plate
+    # Cc top-aligned with the PMOS band beside Rz, whose head is level with the top plate.
+    # Both stay above the bias band's out stub, which runs on under them to Cc's far side.
+    out_low = _one(bias.pieces("out", "right"), "out on the bias band's right")[1]
+    floor = snap(out_low.y1 + PASSIVE_GAP)
     top_y = pmos.bbox().y1
     rz_x = snap(right_x[RIGHT_TRACKS[-1]] + TRACK_WIDTH / 2 + PASSIVE_GAP)
     cc_x = snap(rz_x + parts.rz.bbox().width + PASSIVE_GAP)
-    cc = router.place(parts.cc, "xcc", cc_x, snap(top_y - parts.cc.bbox().height))
+    cc = router.place(parts.cc, "xcc", cc_x, max(floor, snap(top_y - parts.cc.bbox().height)))
     plate = _one(cc.pieces("top", "left"), "Cc's top plate")[1]
     head_offset = (parts.rz.edges["b"][0][1].y0 + parts.rz.edges["b"][0][1].y1) / 2 - parts.rz.bbox().y0
-    head_y = min(max(cc.bbox().y0 + head_offset, plate.y0 + 0.5), plate.y1 - 0.5)
+    head_y = min(max(cc.bbox().y0 + head_offset, plate.y0 + 0.5, floor + head_offset), plate.y1 - 0.5)
     rz = router.place(parts.rz, "xrz", rz_x, snap(head_y - head_offset))
-    if min(cc.bbox().y0, rz.bbox().y0) < ROUTE_HEIGHT + 2 * rules.M2_2_SPACING + 0.3:
-        raise FloorplanError("the capacitor or Rz reaches below the bands, so out has no way under them")
+    if rz.bbox().y0 < floor - 1e-6:
+        raise FloorplanError("Rz reaches below the out route, because Cc's top plate is too low for its head")
 
     # left side
     router.track("x1", left_x["x1"], pair.pieces("x1", "left") + pmos.pieces("x1", "left"))
@@ -129,7 +132,7 @@ def floorplan(design):
 
     # right side
     router.track("tail", right_x["tail"], pair.pieces("tail", "right") + bias.pieces("tail", "right"))
-    out_track = router.track("out", right_x["out"], pmos.pieces("out", "right") + bias.pieces("out", "right"))
+    router.track("out", right_x["out"], pmos.pieces("out", "right") + bias.pieces("out", "right"))
     out1_track = router.track("out1", right_x["out1"], pair.pieces("out1", "right") + pmos.pieces("out1", "right"))
 
     # out1 down to the foot of Rz
@@ -142,7 +145,7 @@ def floorplan(design):
 
     # out under Cc to the bottom plate, which is the port on the right
     bottom = _one(cc.pieces("bottom", "right"), "Cc's bottom plate")[1]
-    _out_under_cc(router, out_track, right_x["out"], bottom, cc.bbox(), rz.bbox())
+    _out_under_cc(router, out_low, bottom, cc.bbox())
 
     # ports on the left
     edge = 0.0
@@ -202,20 +205,17 @@ def _rise_to_plate(router, head, plate):
     router.paint("mid", "metal4", Box(snap(cx - pad / 2), snap(cy - pad / 2), snap(plate.x0 + 0.5), snap(cy + pad / 2)))
 
 
-def _out_under_cc(router, track, x, bottom, cc_box, rz_box):
-    """out leaves its track at the bottom, runs under Rz and Cc on metal2 and climbs Cc's
-    right side on metal3 into the bottom plate, where the port is labelled."""
-    y = snap(min(cc_box.y0, rz_box.y0) - rules.M2_2_SPACING - ROUTE_HEIGHT / 2 - 0.3)
+def _out_under_cc(router, stub, bottom, cc_box):
+    """The bias band's out stub carries on under Rz and Cc on metal2 and climbs Cc's far side
+    on metal3 into the bottom plate, where the port is labelled."""
+    y = snap((stub.y0 + stub.y1) / 2)
     half = TRACK_WIDTH / 2
-    router.paint("out", "metal3", Box(snap(x - half), snap(y - half), snap(x + half), track.y1))
-    router.paint("out", "via2", centred(x, y, rules.MAGIC_VIA2_SIZE))
     riser_x = snap(cc_box.x1 + 0.5)
-    router.paint("out", "metal2", Box(snap(x - half), snap(y - ROUTE_HEIGHT / 2), snap(riser_x + half), snap(y + ROUTE_HEIGHT / 2)))
+    router.paint("out", "metal2", Box(snap(stub.x1 - 0.01), stub.y0, snap(riser_x + half), stub.y1))
     router.paint("out", "via2", centred(riser_x, y, rules.MAGIC_VIA2_SIZE))
-    plate_y0, plate_y1 = bottom.y0, bottom.y1
-    router.paint("out", "metal3", Box(snap(riser_x - half), snap(y - half), snap(riser_x + half), plate_y1))
-    router.paint("out", "metal3", Box(snap(bottom.x1 - 0.2), plate_y0, snap(riser_x + half), plate_y1))
-    router.port("out", "metal3", Box(snap(riser_x + half - LABEL_SIDE), plate_y0, snap(riser_x + half), plate_y1))
+    router.paint("out", "metal3", Box(snap(riser_x - half), snap(y - half), snap(riser_x + half), bottom.y1))
+    router.paint("out", "metal3", Box(snap(bottom.x1 - 0.2), bottom.y0, snap(riser_x + half), bottom.y1))
+    router.port("out", "metal3", Box(snap(riser_x + half - LABEL_SIDE), bottom.y0, snap(riser_x + half), bottom.y1))
 
 
 def _join_rings(router, upper, lower):

@@ -81,16 +81,29 @@ class ResistorStrip:
         return list(PORTS)
 
     # SCHEMATIC
-    def devices(self, a, b, body="vss", prefix="R"):
+    def devices(self, a, b, body="vss", prefix="R", body_factor=1.0):
         """The kit devices from net a to net b, one a segment, with the inner nets named
-        after the prefix (RZ gives RZ1, RZ2 joined at rz1)."""
+        after the prefix (RZ gives RZ1, RZ2 joined at rz1). A body_factor other than 1 scales
+        each body's effective length, and so its resistance, for a simulation only."""
+        length = self.segment_l
+        if body_factor != 1.0:
+            dl = xhigh_model().dl
+            length = round((length - dl) * body_factor + dl, 4)
         out = []
         for index in range(1, self.segments + 1):
             left = a if index == 1 else f"{prefix.lower()}{index - 1}"
             right = b if index == self.segments else f"{prefix.lower()}{index}"
             out.append(Passive(f"{prefix}{index}", self.model, (("M", left), ("P", right), ("B", body)),
-                               (("L", self.segment_l), ("mult", 1))))
+                               (("L", length), ("mult", 1))))
         return out
+
+    def body_tempco(self, res="typical", temp=27.0):
+        """The body's resistance at temp by the kit's model over what ngspice simulates,
+        which leaves the body's temperature coefficients out (see hand_ohms)."""
+        model = xhigh_model()
+        sheet, _ = res_corner(res)
+        rise = temp - model.tnom
+        return 1 + (model.body_tc1 + model.body_tc1_per_sheet * sheet) * rise + model.body_tc2 * rise ** 2
 
     def circuit(self):
         return Circuit(self.name, self.ports, passives=self.devices("a", "b", "vss"))

@@ -59,7 +59,8 @@ class Condition:
 
 SCOUTING = [Condition("tt", 27, 1.2), Condition("sf", -40, 1.1), Condition("fs", -40, 1.1),
             Condition("ss", -40, 1.1), Condition("fs", 125, 1.1), Condition("ff", 125, 1.1),
-            Condition("fs", 125, 1.1, "low"), Condition("ff", 125, 1.1, "low")]
+            Condition("fs", 125, 1.1, "low"), Condition("ff", 125, 1.1, "low"),
+            Condition("fs", 125, 1.2, "low"), Condition("ff", 125, 1.2, "low")]
 TYPICAL = SCOUTING[0]
 
 

@@ -105,7 +105,7 @@ def mismatch_models(lines, seed):
     return lines
 
 
-def write_run(design, corner, temp, vdd, res_cap, run_dir, deck=DECK, seed=None):
+def write_run(design, corner, temp, vdd, res_cap, run_dir, deck=DECK, seed=None, rz_tempco=False):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for stale in ("run.sp", "run.log", "cells.spice", "post.log", "oppoint.txt"):
@@ -118,7 +118,8 @@ def write_run(design, corner, temp, vdd, res_cap, run_dir, deck=DECK, seed=None)
     lines = [title, *section, f".option seed={SEED if seed is None else seed}", f".temp {temp:g}",
              f".param vdd={vdd:g} cload={CLOAD:g} vcm={VCM:g}", ".include cells.spice",
              *deck_lines(design, deck)]
-    (run_dir / "cells.spice").write_text("* The cells of bench ac\n" + netlist.subcircuit(design))
+    tempco = (res_cap or "typical", temp) if rz_tempco else None
+    (run_dir / "cells.spice").write_text("* The cells of bench ac\n" + netlist.subcircuit(design, tempco))
     (run_dir / "run.sp").write_text("\n".join(lines) + "\n")
 
     # Compatibility mode as under signoff, and one thread.
@@ -206,7 +207,8 @@ def new_run_dir(corner, temp, vdd, res_cap=None):
     return Path(tempfile.mkdtemp(prefix=f"{corner}_{temp:g}_{vdd:g}_{res_cap or 'nom'}_", dir=parent))
 
 
-def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, post=POST, seed=None):
+def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, post=POST, seed=None,
+            rz_tempco=False):
     """Figures of `design` (a record or its path) at one corner, temperature and supply,
     and with a seed one mismatch sample of that section."""
     if not isinstance(design, records.Design):
@@ -226,7 +228,7 @@ def measure(design, corner, temp, vdd, res_cap=None, run_dir=None, deck=DECK, po
         run_dir = new_run_dir(corner, temp, vdd, res_cap)
 
     try:
-        write_run(design, corner, temp, vdd, res_cap, run_dir, deck, seed)
+        write_run(design, corner, temp, vdd, res_cap, run_dir, deck, seed, rz_tempco)
     except (OSError, paths.KitError) as error:
         raise MeasureError(f"cannot write the run folder {run_dir}: {error}") from None
     found = figures(run_ngspice(run_dir))

@@ -85,10 +85,10 @@ def devices(design):
     return out
 
 
-def passives(design):
+def passives(design, rz_factor=1.0):
     """Each Rz segment and Cc unit. Rz runs from out1 to mid, and Cc from mid (top plate)
     to out, so that the bottom plate sits on the low-impedance node."""
-    out = list(rz_strip(design).devices("out1", "mid", "vss", prefix="RZ"))
+    out = list(rz_strip(design).devices("out1", "mid", "vss", prefix="RZ", body_factor=rz_factor))
     try:
         cc = MimCapacitor(design.cc.unit_um, design.cc.units)
     except ValueError as error:
@@ -99,8 +99,8 @@ def passives(design):
     return out
 
 
-def circuit(design):
-    return Circuit(NAME, PORTS, devices(design), passives=passives(design))
+def circuit(design, rz_factor=1.0):
+    return Circuit(NAME, PORTS, devices(design), passives=passives(design, rz_factor))
 
 
 def parasitic_lines(design):
@@ -108,10 +108,15 @@ def parasitic_lines(design):
     return [f"CPAR_{net} {net} vss {value:g}f" for net, value in design.parasitics]
 
 
-def subcircuit(design):
+def subcircuit(design, rz_tempco=None):
     """The netlist that the benches simulate. The wiring capacitors are added here and never
-    to circuit(), because the schematic that LVS compares must hold only drawn devices."""
-    lines = circuit(design).spice().splitlines()
+    to circuit(), because the schematic that LVS compares must hold only drawn devices.
+
+    ngspice leaves out the temperature coefficients of Rz's body, so at 125 C it simulates Rz
+    about 22% above the kit's model. rz_tempco = (res corner, temperature) scales the body
+    to the kit's value there, for the search's own runs."""
+    factor = 1.0 if rz_tempco is None else rz_strip(design).body_tempco(*rz_tempco)
+    lines = circuit(design, factor).spice().splitlines()
     return "\n".join(lines[:-1] + parasitic_lines(design) + lines[-1:]) + "\n"
 
 

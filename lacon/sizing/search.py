@@ -110,6 +110,7 @@ class Space:
         self.known = {model: set(points) for model, points in self.points.items()}
         self.admitted = set()
         self.drawable = {}              # finger counts of every group -> the primitives draw them
+        self.parasitics = ()            # the start record's wiring, carried by every candidate
 
     def values(self, vector, name):
         if name == "ib_ua":
@@ -165,7 +166,8 @@ class Space:
             cs=records.Group(PFET, vector.load_w, vector.cs_l, cs),
             sink=records.Group(NFET, *mirror, vector.sink_fingers),
             cc=records.Capacitor(CC_UNIT_UM, vector.cc_units),
-            rz=records.Resistor(RZ_WIDTH_UM, vector.rz_halves / 2, 1))
+            rz=records.Resistor(RZ_WIDTH_UM, vector.rz_halves / 2, 1),
+            parasitics=self.parasitics)
 
         # the primitives must be able to draw it, for example every mirror within half a pitch
         counts = tuple(getattr(candidate, group).fingers for group in records.GROUPS)
@@ -224,7 +226,8 @@ class Space:
 def bench(design, run, run_dir, deck, post):
     """Figures of one run of the ac bench, with gm1, gm3 and gm6 beside them."""
     corner, temp, vdd, res_cap, seed = run
-    found = measure.measure(design, corner, temp, vdd, res_cap, run_dir=run_dir, deck=deck, post=post, seed=seed)
+    found = measure.measure(design, corner, temp, vdd, res_cap, run_dir=run_dir, deck=deck, post=post, seed=seed,
+                            rz_tempco=True)
     found.update(measure.transconductances(run_dir, design))
     return found
 
@@ -698,7 +701,9 @@ def run(budget, seed, method="local", start=START, executor=None, cache=None, wo
         **options):
     """One search. Without an executor a local process pool of `workers` is made and shut down."""
     space = options.pop("space", None) or Space()
-    vector = space.vector_of(records.load(start)) if method == "local" else None
+    first = records.load(start)
+    space.parasitics = first.parasitics
+    vector = space.vector_of(first) if method == "local" else None
     if method not in ("local", "random"):
         raise SearchError(f"unknown method {method}")
     own = executor is None
@@ -896,7 +901,8 @@ def main(argv=None):
             record(args.budget, args.workers, start=args.start, path=args.record_out or RECORD)
             return 0
         command = f"python3 -m lacon search --budget {args.budget} --seed {args.seed}" + \
-                  (" --random" if args.random else "")
+                  (" --random" if args.random else "") + \
+                  (f" --start {args.start}" if Path(args.start) != Path(START) else "")
         cache = bench_cache(args.cache)
         try:
             search = run(args.budget, args.seed, "random" if args.random else "local", args.start,

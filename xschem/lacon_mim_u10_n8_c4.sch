@@ -29,3 +29,6 @@ C {lab_pin.sym} 480 190 0 0 {name=lab12 lab=bottom}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 160 0 0 {name=C7 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 720 130 0 0 {name=lab13 lab=top}
 C {lab_pin.sym} 720 190 0 0 {name=lab14 lab=bottom}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 160 0 0 {name=C8 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 960 130 0 0 {name=lab15 lab=top}
+C {lab_pin.sym} 960 190 0 0 {name=lab16 lab=bottom}

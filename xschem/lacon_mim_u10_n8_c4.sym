@@ -3,7 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist lacon_mim_u10_n7_c4"
+format="@name @pinlist lacon_mim_u10_n8_c4"
 template="name=X1"
 }
 V {}

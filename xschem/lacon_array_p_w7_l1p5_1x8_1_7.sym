@@ -3,7 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist lacon_array_p_w5_l1p5_2x4_1_7"
+format="@name @pinlist lacon_array_p_w7_l1p5_1x8_1_7"
 template="name=X1"
 }
 V {}

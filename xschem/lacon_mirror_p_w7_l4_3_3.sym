@@ -3,7 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist lacon_mirror_p_w5_l4_3_3"
+format="@name @pinlist lacon_mirror_p_w7_l4_3_3"
 template="name=X1"
 }
 V {}
