@@ -1,13 +1,12 @@
 """The op-amp's floorplan, generated from its design record out of primitive instances."""
 from dataclasses import dataclass
 
-from lacon.blocks.route import Placed, Router, centred, TRACK_PITCH, TRACK_WIDTH
+from lacon.blocks.route import Router, centred, TRACK_PITCH, TRACK_WIDTH
 from lacon.draw import rules
 from lacon.draw.magic import Box, Layout
 from lacon.draw.rules import snap
 from lacon.primitives.capacitor import MimCapacitor
 from lacon.primitives.ring import enclose
-from lacon.sizing import design as records
 from lacon.sizing import netlist
 
 NAME = netlist.NAME
@@ -18,7 +17,7 @@ BAND_GAP = 1.5                  # ring to ring between bands
 GROUP_GAP = 1.2                 # load to M6 inside the n-well
 PASSIVE_GAP = 1.0               # track, Rz and Cc side by side
 LABEL_SIDE = 0.4
-ROUTE_HEIGHT = 0.36             # metal2 of out under the capacitor
+ROUTE_HEIGHT = 0.36             # metal2 from the out1 track to the foot of Rz
 
 LEFT_TRACKS = ["x1", "tail"]
 RIGHT_TRACKS = ["tail", "out", "out1"]
