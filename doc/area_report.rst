@@ -142,7 +142,7 @@ Area estimate
 
 The hand pass and the search rank their candidates by ``hand.area_estimate_um2``, which gives 3295 um2 for this record, 0.8% under the drawn box. The estimate builds the floorplan's box from the record: each band's width from its gate count and pitch, its height from the finger width, and Rz and Cc beside the bands.
 
-``designs/miller_ota/hand.toml`` and ``doc/search_record.rst`` were written with the earlier estimate (gate area over a fill of 0.2, plus 1.3 times the MIM area), which gave 2390 um2 for this record, 28.0% under the drawn box. Neither was run again with the new estimate.
+``designs/miller_ota/hand.toml`` and the first section of ``doc/search_record.rst`` (from the hand pass) were written with the earlier estimate (gate area over a fill of 0.2, plus 1.3 times the MIM area), which gave 2390 um2 for this record, 28.0% under the drawn box. Neither was run again with the new estimate. The second section of the search record (from this record) was written with it.
 
 Pictures
 --------

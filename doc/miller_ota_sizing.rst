@@ -265,5 +265,11 @@ and its Pelgrom estimate of the offset is 1.80 mV. The search's cost does not
 hold the saturation margin, which ends 0.15 mV under the 50 mV stretch row on the
 extracted layout (fs, -40 C, 1.1 V). On the new extracted layout the crossings
 give 57.88 deg at worst with the kit's Rz (ff, 125 C, 1.2 V, res and cap low). The
-sign-off of the extracted layout is given in the op-amp datasheet, and the search
-record compares the search with a random baseline.
+sign-off of the extracted layout is given in the op-amp datasheet.
+
+The search record holds two records of the search against its random baseline,
+each over seeds 1 to 10 at a budget of 400: the first from the hand pass with 8
+scouting conditions, and the second from this record with its parasitics and the
+10 scouting conditions. In the second, every seed kept this design (3295 um2)
+after 112 to 124 simulations, and the random baseline found no feasible
+candidate in any seed.

@@ -157,11 +157,21 @@ def test_bad_record_out_is_refused_before_the_first_search(tmp_path, monkeypatch
 
 def test_record_that_can_not_be_written_keeps_the_old_one(tmp_path, monkeypatch):
     old = tmp_path / "record.rst"
-    old.write_text("old record\n")
+    text = search.merged(None, "Old", "Old\n---\n\nold record\n")
+    old.write_text(text)
     (tmp_path / "record.rst.partial").mkdir()
     monkeypatch.setattr(search, "pool", lambda workers: _Pool())
     monkeypatch.setattr(search, "run", lambda *args, **options: _Finished())
     with pytest.raises(search.SearchError, match="cannot write the record"):
+        search.record(5, 1, seeds=1, path=old, log=lambda line: None)
+    assert old.read_text() == text
+
+
+def test_record_over_a_file_that_is_not_a_record_fails_before_the_first_search(tmp_path, monkeypatch):
+    old = tmp_path / "record.rst"
+    old.write_text("old record\n")
+    monkeypatch.setattr(search, "run", lambda *args, **options: pytest.fail("a search was started"))
+    with pytest.raises(search.SearchError, match="not a search record"):
         search.record(5, 1, seeds=1, path=old, log=lambda line: None)
     assert old.read_text() == "old record\n"
 

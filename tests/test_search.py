@@ -570,6 +570,44 @@ def test_record_says_when_the_baseline_is_not_met():
     assert "none feasible" in text and "not run" in text
 
 
+def section(title, body):
+    return f"{title}\n{'-' * len(title)}\n\n{body}\n"
+
+
+def test_record_keeps_the_sections_of_other_starts_and_replaces_its_own():
+    first = search.merged(None, "From a, 8 scouting conditions", section("From a, 8 scouting conditions", "alpha"))
+    both = search.merged(first, "From b, 10 scouting conditions", section("From b, 10 scouting conditions", "two"))
+    assert list(search.sections(both)) == ["From a, 8 scouting conditions", "From b, 10 scouting conditions"]
+    again = search.merged(both, "From a, 8 scouting conditions", section("From a, 8 scouting conditions", "gamma"))
+    found = search.sections(again)
+    assert list(found) == ["From a, 8 scouting conditions", "From b, 10 scouting conditions"]
+    assert "gamma" in found["From a, 8 scouting conditions"] and "alpha" not in again
+    assert "two" in found["From b, 10 scouting conditions"]
+
+
+@pytest.mark.parametrize("text, why", [
+    ("", "not a search record"),
+    ("Search record\n=============\n\nno section here\n", "no record section"),
+    ("Search record\n=============\n\nA\n-\n\none\nA\n-\n\ntwo\n", "twice"),
+    ("Search\nrecord\n\nA\n-\n", "not a search record"),
+])
+def test_record_file_out_of_form_fails(text, why):
+    with pytest.raises(search.SearchError, match=why):
+        search.sections(text)
+
+
+def test_record_section_names_its_start_and_scouting_set():
+    assert search.section_title(search.START) == \
+        f"From designs/miller_ota/hand.toml, {len(search.SCOUTING)} scouting conditions"
+    text = search.record_text([outcome("local", 1, 8), outcome("random", 1, None, None, None)], 400, "cmd",
+                              "today", title="From x, 3 scouting conditions")
+    assert text.startswith("From x, 3 scouting conditions\n-----------------------------\n")
+
+
+def test_committed_record_is_in_the_record_form():
+    assert "From designs/miller_ota/hand.toml, 8 scouting conditions" in search.sections(search.RECORD.read_text())
+
+
 def test_command_refuses_bad_arguments(tmp_path):
     for argv in (["--budget", "0"], ["--seed", "1"], ["--budget", "8", "--workers", "0"]):
         with pytest.raises(SystemExit) as exit:

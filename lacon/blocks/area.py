@@ -295,10 +295,12 @@ def write(design, record, signoff, found, result, signed, pictures):
               f"{'under' if error < 0 else 'over'} the drawn box. The estimate builds the floorplan's "
               "box from the record: each band's width from its gate count and pitch, its height from "
               "the finger width, and Rz and Cc beside the bands.", "",
-              f"``{HAND_RECORD}`` and ``{SEARCH_RECORD}`` were written with the earlier estimate "
-              f"(gate area over a fill of 0.2, plus 1.3 times the MIM area), which gave {OLD_ESTIMATE} "
-              f"um2 for this record, {100 * (1 - OLD_ESTIMATE / result.opamp):.1f}% under the drawn "
-              "box. Neither was run again with the new estimate.", "",
+              f"``{HAND_RECORD}`` and the first section of ``{SEARCH_RECORD}`` (from the hand pass) "
+              f"were written with the earlier estimate (gate area over a fill of 0.2, plus 1.3 times the "
+              f"MIM area), which gave {OLD_ESTIMATE} um2 for this record, "
+              f"{100 * (1 - OLD_ESTIMATE / result.opamp):.1f}% under the drawn box. Neither was run again "
+              "with the new estimate. The second section of the search record (from this record) was "
+              "written with it.", "",
               "Pictures", "--------", "",
               "Each picture shows the primitive as drawn (top or left) and its plain row "
               "(below or right), drawn by Magic into ``build/area/`` and rendered by KLayout.", ""]

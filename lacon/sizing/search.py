@@ -766,7 +766,27 @@ def median(values):
     return sum(picks) / len(picks)
 
 
-def record_text(outcomes, budget, command, date, minutes=None, workers=None):
+RECORD_HEAD = ["Search record", "=============", "",
+               "This file is written by ``python3 -m lacon search --record``. Each section is one "
+               "record: the discrete search and its random baseline over seeds 1 to 10, from one start "
+               "record with one set of scouting conditions. A new record replaces the section of the "
+               "same start and scouting set and leaves the others.", ""]
+
+
+def start_name(start):
+    try:
+        return str(Path(start).resolve().relative_to(ROOT))
+    except ValueError:
+        return Path(start).name
+
+
+def section_title(start, scouting=SCOUTING):
+    return f"From {start_name(start)}, {len(scouting)} scouting conditions"
+
+
+def record_text(outcomes, budget, command, date, minutes=None, workers=None, title=None):
+    """One record's section, headed by `title` (the start record and the scouting set)."""
+    title = title or section_title(START)
     local = sorted((o for o in outcomes if o.method == "local"), key=lambda o: o.seed)
     baseline = {o.seed: o for o in outcomes if o.method == "random"}
     local_median = median([o.first_feasible for o in local])
@@ -794,11 +814,11 @@ def record_text(outcomes, budget, command, date, minutes=None, workers=None):
         return "not run" if outcome.held is None else "yes" if outcome.held else "no"
 
     took = f", which took {minutes:.1f} minutes on {workers} workers" if minutes is not None else ""
-    lines = ["Search record", "=============", "",
+    lines = [title, "-" * len(title), "",
              f"The discrete search and its random baseline were run for seeds 1 to {len(local)} by "
              f"``{command}`` on {date}{took}. Each run had a budget of {budget} simulations and a cache "
              f"of its own in memory, so that no run of one seed was free for the next.", "",
-             "The search starts from the hand pass's record and moves one coordinate a step. The random "
+             "The search starts from the start record and moves one coordinate a step. The random "
              "baseline draws every coordinate evenly from its grid, each W and L as a characterised point. "
              "Both use the same cost and ranking, and neither simulates a candidate whose estimated area "
              "breaks the area target or can't outrank the best feasible candidate by its area and nominal "
@@ -822,10 +842,10 @@ def record_text(outcomes, budget, command, date, minutes=None, workers=None):
               f"baseline, and their ratio is {ratio}. The goal of a median of at most {GOAL_SIMULATIONS} "
               f"for the search and at least {GOAL_RATIO} times fewer than the baseline is "
               f"{'met' if met else 'not met'}.", "",
-              "Because the hand pass's record already holds every row with its margin, the search meets "
-              "the rows at its first candidate, after one run at each scouting condition. That figure "
-              "measures the hand pass, not the search. The two methods really differ in the best area "
-              "that each reaches within the budget. "
+              "Where the start record already holds every row with its margin, the search meets the rows "
+              "at its first candidate, after one run at each scouting condition, and that figure measures "
+              "the start record, not the search. The two methods then differ in the best area that each "
+              "reaches within the budget. "
               + " ".join(f"The {name} reached a feasible candidate in {found[method]} of its "
                          f"{sum(1 for o in outcomes if o.method == method)} runs"
                          + (f", with a median best area of {areas[method]:.0f} um2." if areas[method] is not None
@@ -836,8 +856,43 @@ def record_text(outcomes, budget, command, date, minutes=None, workers=None):
     return "\n".join(text)
 
 
+def sections(text, path="record"):
+    """The record file's sections as {title: text}, in order; a file not in the record's form fails."""
+    lines = text.splitlines()
+    if lines[:2] != RECORD_HEAD[:2]:
+        raise SearchError(f"{path} is not a search record: it does not begin with the heading "
+                          f"'{RECORD_HEAD[0]}'")
+    starts = [k for k in range(2, len(lines) - 1)
+              if lines[k].strip() and set(lines[k + 1]) == {"-"} and len(lines[k + 1]) == len(lines[k])]
+    if not starts:
+        raise SearchError(f"{path} holds no record section (a title underlined with '-')")
+    found = {}
+    for k, begin in enumerate(starts):
+        end = starts[k + 1] if k + 1 < len(starts) else len(lines)
+        if lines[begin] in found:
+            raise SearchError(f"{path} holds the section '{lines[begin]}' twice")
+        found[lines[begin]] = "\n".join(lines[begin:end]).rstrip("\n") + "\n"
+    return found
+
+
+def merged(old, title, section, path="record"):
+    """The record file with `section` in place of the one titled `title`, or after the others."""
+    kept = sections(old, path) if old is not None else {}
+    kept[title] = section.rstrip("\n") + "\n"
+    head = [line if not line else textwrap.fill(line, 78, break_long_words=False, break_on_hyphens=False)
+            for line in RECORD_HEAD]
+    return "\n".join(head) + "\n" + "\n".join(kept.values())
+
+
 def record(budget, workers, seeds=RECORD_SEEDS, start=START, path=RECORD, log=print, **options):
     command = f"python3 -m lacon search --record --budget {budget} --workers {workers}"
+    if Path(start).resolve() != Path(START).resolve():
+        command += f" --start {start_name(start)}"
+    title = section_title(start)
+    path = Path(path)
+    old = path.read_text() if path.is_file() else None
+    if old is not None:
+        sections(old, path)         # a file that is not a record fails before the first search
     outcomes = []
     began = time.monotonic()
     with pool(workers) as executor:
@@ -851,10 +906,10 @@ def record(budget, workers, seeds=RECORD_SEEDS, start=START, path=RECORD, log=pr
                 outcomes.append(Outcome(method, seed, search.first_feasible, search.best_area,
                                         search.budget.used, held))
     minutes = (time.monotonic() - began) / 60
-    text = record_text(outcomes, budget, command, datetime.date.today().isoformat(), minutes, workers)
+    text = merged(old, title, record_text(outcomes, budget, command, datetime.date.today().isoformat(),
+                                          minutes, workers, title), path)
 
     # written beside and then moved, so that a failed write leaves the old record whole
-    path = Path(path)
     partial = path.with_name(path.name + ".partial")
     try:
         partial.write_text(text)

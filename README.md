@@ -27,7 +27,7 @@ make test
 
 The first `make` makes a virtual environment in `.venv` with `python3 -m venv`, installs the project there with its test and plot extras, builds every layout, xschem view and netlist from source into `build/`, runs `signoff run` on each configuration in `signoff/` (every `*.toml` except the locked `*.limits.toml` files), sets the sampled offset of the benched pairs beside their Pelgrom estimate, and runs `lacon check bins --least-l 0.35` on the built netlists. `make test` runs the unit tests in the same environment and prints the listed misses (tests marked as expected failures). It builds first when `build/` is missing, because some tests read built files. Note that the tests read the kit, and some of them call Magic, xschem and ngspice. The environment serves a Python that refuses system-wide installs (PEP 668) as well as one that allows them. Set `BASE_PYTHON` to make it from another Python.
 
-Inside the environment (`. .venv/bin/activate`) the commands below run as `python3 -m lacon ...`. `make views` copies the built xschem views and op-amp decks over the committed ones in `xschem/` and `benches/`, which the sign-off compares. `make datasheet` writes `doc/miller_ota.rst`, its Bode plot and its layout picture from the last sign-off run of the op-amp, and runs the schematic beside it with `signoff sim --schematic`. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition, and `make search-record` runs the search against its random baseline and writes `doc/search_record.rst`. Neither is part of CI.
+Inside the environment (`. .venv/bin/activate`) the commands below run as `python3 -m lacon ...`. `make views` copies the built xschem views and op-amp decks over the committed ones in `xschem/` and `benches/`, which the sign-off compares. `make datasheet` writes `doc/miller_ota.rst`, its Bode plot and its layout picture from the last sign-off run of the op-amp, and runs the schematic beside it with `signoff sim --schematic`. `make sizing` builds the gm/ID tables, runs the hand pass and measures its record at every condition, and `make search-record` runs the search against its random baseline and writes its section of `doc/search_record.rst` (one section for each start record and scouting set). Neither is part of CI.
 
 We build the gm/ID tables with our own ngspice sweep rather than pygmid, because every table must belong to exactly one characterised point, at the kit's own corner sections, with a body-bias axis.
 
