@@ -4,6 +4,20 @@ import os
 from pathlib import Path
 
 
+def read_input(path, what, error=ValueError):
+    """The UTF-8 text of an input file. `error` names the file when it can't be read, is not
+    UTF-8 or is empty."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise error(f"{path}: the {what} is not UTF-8 text") from None
+    except OSError as problem:
+        raise error(f"cannot read {what} {path}: {problem.strerror or problem}") from None
+    if not text.strip():
+        raise error(f"{path}: the {what} is empty")
+    return text
+
+
 def positive_int(text):
     try:
         value = int(text)

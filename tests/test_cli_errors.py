@@ -363,3 +363,21 @@ def test_missing_magic_gives_one_line(tmp_path):
     assert done.returncode == 1
     assert done.stderr.strip() == "lacon build: magic is not on PATH"
     assert stale.is_file()
+
+
+# INPUT FILES
+@pytest.mark.parametrize("content, words", [(None, "cannot read limits file"), (b"\xff\xfe[x]\n", "not UTF-8"),
+                                            (b" \n", "limits file is empty")])
+def test_unreadable_input_is_named_with_its_kind(tmp_path, content, words):
+    path = tmp_path / "limits.toml"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(hand.HandError, match=words) as raised:
+        arguments.read_input(path, "limits file", hand.HandError)
+    assert str(path) in str(raised.value)
+
+
+def test_readable_input_comes_back_whole(tmp_path):
+    path = tmp_path / "record.toml"
+    path.write_text("ib_ua = 1.0\n")
+    assert arguments.read_input(path, "design record") == "ib_ua = 1.0\n"

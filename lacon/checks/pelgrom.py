@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from functools import cache
 
+from lacon import arguments
 from lacon.kit import points as kit
 from lacon.kit.paths import KitError
 from lacon.primitives.pair import DiffPair
@@ -142,15 +143,7 @@ def compare(report):
 
 def read_report(path):
     """The JSON value of a report file; ValueError names the file when it is empty or no JSON."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except UnicodeDecodeError:
-        raise ValueError(f"{path}: the report is not UTF-8 text") from None
-    except OSError as error:
-        raise ValueError(f"cannot read report {path}: {error.strerror or error}") from None
-    if not text.strip():
-        raise ValueError(f"{path}: the report is empty")
+    text = arguments.read_input(path, "report")
     try:
         return json.loads(text)
     except json.JSONDecodeError as error:

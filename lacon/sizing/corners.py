@@ -27,13 +27,11 @@ class CornerError(RuntimeError):
 
 def conditions(path=LIMITS):
     """(corner, temp, vdd) of every condition that the ac rows of the limits name."""
+    text = arguments.read_input(path, "limits file", CornerError)
     try:
-        text = Path(path).read_text(encoding="utf-8")
         data = tomllib.loads(text)
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CornerError(f"cannot read {path}: {error}") from None
-    if not text.strip():
-        raise CornerError(f"{path}: the limits file is empty")
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
     corners = [c["process"] for c in data.get("corner", [])]
     rows = [r for r in data.get("spec", []) if r.get("name") in ROWS]
     if not corners or len(rows) != len(ROWS):

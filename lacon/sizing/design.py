@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import MISSING, dataclass, field, fields, replace
 from pathlib import Path
 
+from lacon import arguments
 from lacon.kit import points as kit
 
 GROUPS = ("pair", "load", "tail", "bias", "cs", "sink")
@@ -174,14 +175,7 @@ def check(design):
 
 
 def load(path):
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise DesignError(f"{path}: the design record is not UTF-8 text") from None
-    except OSError as error:
-        raise DesignError(f"cannot read design record {path}: {error.strerror or error}") from None
-    if not text.strip():
-        raise DesignError(f"{path}: the design record is empty")
+    text = arguments.read_input(path, "design record", DesignError)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -458,15 +458,9 @@ def hand_pass(folder="build/tables", ib_ua=1.0, log=print, rows=None):
 # REPORT
 
 def limits(path=LIMITS):
+    text = arguments.read_input(path, "limits file", HandError)
     try:
-        text = Path(path).read_text(encoding="utf-8")
-        if not text.strip():
-            raise HandError(f"{path}: the limits file is empty")
         data = tomllib.loads(text)
-    except UnicodeDecodeError:
-        raise HandError(f"{path}: the limits are not UTF-8 text") from None
-    except OSError as error:
-        raise HandError(f"cannot read limits {path}: {error.strerror or error}") from None
     except tomllib.TOMLDecodeError as error:
         raise HandError(f"{path}: {error}") from None
     rows = data.get("spec", [])

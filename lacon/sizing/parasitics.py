@@ -6,6 +6,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
+from lacon import arguments
 from lacon.sizing import design as records
 
 EXTRACTED = Path("build/extracted/miller_ota.spice")
@@ -64,12 +65,7 @@ def read(path, nets=records.PARASITIC_NETS, cell=CELL):
     """Total capacitance in fF on each of `nets` in the subcircuit `cell`. A capacitor between
     two of them counts on both, one to any other net or to ground on its own net, and one
     between two pieces of one net on none."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise ParasiticsError(f"{path}: the netlist is not UTF-8 text") from None
-    except OSError as error:
-        raise ParasiticsError(f"cannot read extracted netlist {path}: {error.strerror or error}") from None
+    text = arguments.read_input(path, "extracted netlist", ParasiticsError)
 
     totals = {net: 0.0 for net in nets}
     counts = {net: 0 for net in nets}
